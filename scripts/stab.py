@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+# ============================================================================
+# stab.py                   loop gain and phase margin by Tian's method
+# ============================================================================
+"""Phase margin of each feedback loop of the channel.
+
+Each loop is cut at one device terminal in a copy of the netlist that
+signoff hands over, never in spice/. A series voltage probe and a shunt
+current probe go in at the cut, and two AC runs give the return ratio by
+Middlebrook's double injection, which equals Tian's result.
+"""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# loop: (subcircuit, instance, terminal index, whether that terminal drives
+# the net, bench circuit)
+LOOPS = {
+    "inverter": ("bunip_rect", "xia", 4, True, "benches/stab_rect.spice"),
+    "follower": ("bunip_rect", "xfa", 4, True, "benches/stab_rect.spice"),
+    "replica":  ("bunip_rect", "xfr", 4, True, "benches/stab_rect.spice"),
+    "vb":       ("bunip_bias", "xinvb", 1, False, "benches/stab_vb.spice"),
+}
+
+SWEEP = "ac dec 40 10 1g"
+
+
+class StabError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlist probe
+# ----------------------------------------------------------------------------
+
+def insert_probe(text, subckt, instance, terminal, drives=False):
+    """Cut the net on one terminal of an instance inside a subcircuit.
+
+    The instance's own side of the cut gets a new name, <net>_cut, and the
+    rest of the net keeps the old one. The instance's side is the loop's
+    driving side where drives is true, else its loaded side. Returns the new
+    text and the driving and loaded net names.
+    """
+    lines = text.split("\n")
+    inside, found = False, None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+        elif head == ".ends":
+            if inside and found is not None:
+                break
+            inside = False
+        elif inside and head == instance.lower():
+            if found is not None:
+                raise StabError(f"{instance} appears twice in {subckt}")
+            found = number
+    if found is None:
+        raise StabError(f"no instance {instance} in subcircuit {subckt}")
+
+    words = lines[found].split()
+    # The last word that is no parameter is the model, subcircuit or value.
+    terminals = [index for index, word in enumerate(words) if "=" not in word][1:-1]
+    if not 0 <= terminal < len(terminals):
+        raise StabError(f"{instance} has no terminal {terminal}")
+    net = words[terminals[terminal]]
+    words[terminals[terminal]] = f"{net}_cut"
+    driver, load = (f"{net}_cut", net) if drives else (net, f"{net}_cut")
+    lines[found] = " ".join(words)
+    lines[found + 1:found + 1] = [
+        f"vtian {load} {driver} dc 0 ac {{tian_v}}",
+        f"itian 0 {load} dc 0 ac {{tian_i}}",
+    ]
+    return "\n".join(lines), driver, load
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def return_ratio(v_driver, v_load, i_driver):
+    """Return ratio from the two injections at one frequency.
+
+    v_driver and v_load are the voltages beside the series probe in the
+    voltage run; i_driver is the current that the shunt probe sends into the
+    driving side in the current run (the injected current is 1).
+    """
+    voltage_ratio = -v_driver / v_load
+    i_load = 1 - i_driver
+    current_ratio = i_driver / i_load
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequencies, gains):
+    """(margin in degrees, crossover in Hz) at the first fall of |T| through 1."""
+    if len(frequencies) != len(gains) or len(frequencies) < 2:
+        raise StabError("the sweep has too few points")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise StabError("the sweep's frequencies do not rise")
+    if abs(gains[0]) <= 1:
+        raise StabError(f"the loop gain is {abs(gains[0]):.3g} at {frequencies[0]:g} Hz, so the loop never closes")
+    if not -90 < math.degrees(cmath.phase(gains[0])) < 90:
+        raise StabError("the low-frequency loop gain is not positive: the loop's sign is wrong")
+
+    phase, unwrapped = math.degrees(cmath.phase(gains[0])), []
+    for gain in gains:
+        step = math.degrees(cmath.phase(gain)) - phase
+        phase += (step + 180) % 360 - 180
+        unwrapped.append(phase)
+
+    for index in range(1, len(gains)):
+        high, low = abs(gains[index - 1]), abs(gains[index])
+        if high > 1 >= low:
+            share = math.log(high) / (math.log(high) - math.log(low))
+            crossover = math.exp(math.log(frequencies[index - 1]) + share * math.log(frequencies[index] / frequencies[index - 1]))
+            angle = unwrapped[index - 1] + share * (unwrapped[index] - unwrapped[index - 1])
+            return 180 + angle, crossover
+    raise StabError("the loop gain never falls through 1 in the sweep")
+
+
+def read_sweep(path):
+    """An ngspice wrdata file (wr_singlescale) of complex vectors: frequency, then real and imaginary pairs."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        try:
+            numbers = [float(word) for word in line.split()]
+        except ValueError:
+            raise StabError(f"{path}: unreadable line {line[:60]!r}") from None
+        if len(numbers) < 3 or len(numbers) % 2 != 1:
+            raise StabError(f"{path}: a line has {len(numbers)} numbers, not a frequency and pairs")
+        rows.append(numbers)
+    if not rows:
+        raise StabError(f"{path} holds no data")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise StabError(f"{path}: rows differ in length")
+    frequencies = [row[0] for row in rows]
+    columns = [[complex(row[2 * k + 1], row[2 * k + 2]) for row in rows] for k in range(width // 2)]
+    return frequencies, columns
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def deck(header, netlist, circuit, path_of):
+    """An ngspice deck with both injections; the data lands in voltage.txt and current.txt."""
+    return "\n".join([
+        "* loop gain by double injection",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{circuit}"',
+        ".param tian_v=1 tian_i=0",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option noinit",
+        SWEEP,
+        f"wrdata voltage.txt {path_of['driver']} {path_of['load']}",
+        "alterparam tian_v=0",
+        "alterparam tian_i=1",
+        "reset",
+        SWEEP,
+        f"wrdata current.txt {path_of['current']}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def measure(subckt, instance, terminal, drives, circuit, header, netlist_text, work):
+    """(margin, crossover) of the loop through one instance terminal."""
+    text, driver, load = insert_probe(netlist_text, subckt, instance, terminal, drives)
+    instance_path, nodes = find_instance(circuit, subckt)
+    ports = subckt_ports(netlist_text, subckt)
+    if len(ports) != len(nodes):
+        raise StabError(f"{circuit} connects {len(nodes)} nodes to {subckt}, which has {len(ports)} ports")
+    # A port's net is named at the bench's level, an inner net under the instance.
+    outside = dict(zip((port.lower() for port in ports), nodes))
+    driver_node, load_node = (outside.get(net.lower(), f"{instance_path}.{net}") for net in (driver, load))
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "cells.spice").write_text(text)
+    names = {
+        "driver": f"v({driver_node})",
+        "load": f"v({load_node})",
+        "current": f"i(v.{instance_path}.vtian)",
+    }
+    (work / "run.sp").write_text(deck(header, work / "cells.spice", circuit, names))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+    (work / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*Timestep too small|.*simulation\(s\) aborted)", done.stdout):
+        raise StabError(f"ngspice failed; see {work / 'run.log'}")
+    frequencies, (v_driver, v_load) = read_sweep(work / "voltage.txt")
+    current_frequencies, (i_driver,) = read_sweep(work / "current.txt")
+    if current_frequencies != frequencies:
+        raise StabError("the two sweeps have different frequencies")
+    gains = [return_ratio(a, b, c) for a, b, c in zip(v_driver, v_load, i_driver)]
+    return phase_margin(frequencies, gains)
+
+
+def find_instance(circuit, subckt):
+    """Name and nodes of the one instance of subckt in the bench circuit."""
+    found = [[word for word in line.split() if "=" not in word] for line in circuit.read_text().splitlines()
+             if line[:1].lower() == "x" and [word for word in line.split() if "=" not in word][-1].lower() == subckt.lower()]
+    if len(found) != 1:
+        raise StabError(f"{circuit} must instantiate {subckt} exactly once, not {len(found)} times")
+    return found[0][0].lower(), found[0][1:-1]
+
+
+def subckt_ports(text, subckt):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise StabError(f"the netlist has no subcircuit {subckt}")
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        sys.exit(f"stab.py: {missing} is not set; run it as a signoff command bench")
+    root = Path.cwd()
+    failed = False
+    for name in LOOPS:
+        try:
+            subckt, instance, terminal, drives, circuit = LOOPS[name]
+            margin, crossover = measure(subckt, instance, terminal, drives, root / circuit, header, netlist, folder / name)
+        except StabError as error:
+            print(f"stab.py: {name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print(f"{name}_crossover_khz = {crossover / 1e3:.4g}")
+        print(f"{name}_pm_deg = {margin:.4g}")
+    if failed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+* no models: the known loop has only ideal elements

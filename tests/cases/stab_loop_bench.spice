@@ -1,0 +1,5 @@
+* ============================================================================
+* stab_loop_bench.spice     bench of the known loop
+* ============================================================================
+
+xamp inn out known_amp

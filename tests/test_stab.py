@@ -1,0 +1,156 @@
+# ============================================================================
+# test_stab.py              tests of the loop-gain measurement
+# ============================================================================
+
+import cmath
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import stab  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def known_gain(frequency, dc=400.0, first=1e3, second=200e3):
+    s = 2j * math.pi * frequency
+    return dc / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def known_margin(**poles):
+    """Margin of the known loop by bisection on |T| = 1."""
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(known_gain(middle, **poles)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 + math.degrees(cmath.phase(known_gain(low, **poles))), low
+
+
+class KnownLoop(unittest.TestCase):
+
+    def test_simulated_margin(self):
+        # Tian's injections on a loop of known return ratio, through ngspice
+        expected, crossover = known_margin()
+        with tempfile.TemporaryDirectory() as folder:
+            margin, found = stab.measure("known_amp", "rf", 0, False, CASES / "stab_loop_bench.spice",
+                                         CASES / "empty_header.spice",
+                                         (CASES / "stab_loop_cells.spice").read_text(), Path(folder) / "run")
+        self.assertAlmostEqual(margin, expected, delta=0.5)
+        self.assertAlmostEqual(found / crossover, 1, delta=0.02)
+
+    def test_cut_at_driving_terminal(self):
+        # the same loop cut where ro drives the output node
+        expected, _ = known_margin()
+        with tempfile.TemporaryDirectory() as folder:
+            margin, _ = stab.measure("known_amp", "ro", 1, True, CASES / "stab_loop_bench.spice",
+                                     CASES / "empty_header.spice",
+                                     (CASES / "stab_loop_cells.spice").read_text(), Path(folder) / "run")
+        self.assertAlmostEqual(margin, expected, delta=0.5)
+
+    def test_cut_the_wrong_way_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(stab.StabError):
+                stab.measure("known_amp", "ro", 1, False, CASES / "stab_loop_bench.spice",
+                             CASES / "empty_header.spice",
+                             (CASES / "stab_loop_cells.spice").read_text(), Path(folder) / "run")
+
+    def test_margin_of_sampled_gain(self):
+        frequencies = [10 * 1.05 ** k for k in range(400)]
+        expected, crossover = known_margin(second=100e3)
+        margin, found = stab.phase_margin(frequencies, [known_gain(f, second=100e3) for f in frequencies])
+        self.assertAlmostEqual(margin, expected, delta=0.3)
+        self.assertAlmostEqual(found / crossover, 1, delta=0.01)
+
+    def test_double_gain_moves_margin(self):
+        frequencies = [10 * 1.05 ** k for k in range(400)]
+        once, _ = stab.phase_margin(frequencies, [known_gain(f) for f in frequencies])
+        twice, _ = stab.phase_margin(frequencies, [known_gain(f, dc=800) for f in frequencies])
+        self.assertGreater(once - twice, 5)
+
+    def test_wrong_sign_fails(self):
+        frequencies = [10 * 1.05 ** k for k in range(400)]
+        with self.assertRaises(stab.StabError):
+            stab.phase_margin(frequencies, [-known_gain(f) for f in frequencies])
+
+    def test_open_loop_fails(self):
+        frequencies = [10 * 1.05 ** k for k in range(100)]
+        with self.assertRaises(stab.StabError):
+            stab.phase_margin(frequencies, [0.5 + 0j] * len(frequencies))
+
+    def test_no_crossover_fails(self):
+        frequencies = [10 * 1.05 ** k for k in range(20)]
+        with self.assertRaises(stab.StabError):
+            stab.phase_margin(frequencies, [known_gain(f) for f in frequencies])
+
+
+class Probe(unittest.TestCase):
+
+    TEXT = ".subckt top a b\nx1 a mid sub\nr1 mid b 1k\n.ends top\n.subckt sub p q\nm1 q p 0 0 nmos w=1\n.ends sub\n"
+
+    def test_cut_names_the_right_net(self):
+        text, driver, load = stab.insert_probe(self.TEXT, "top", "r1", 0)
+        self.assertEqual((driver, load), ("mid", "mid_cut"))
+        self.assertIn("r1 mid_cut b 1k", text)
+        self.assertIn("vtian mid_cut mid dc 0 ac {tian_v}", text)
+
+    def test_driving_cut_swaps_sides(self):
+        text, driver, load = stab.insert_probe(self.TEXT, "top", "x1", 1, drives=True)
+        self.assertEqual((driver, load), ("mid_cut", "mid"))
+        self.assertIn("vtian mid mid_cut dc 0 ac {tian_v}", text)
+        self.assertIn("itian 0 mid dc 0 ac {tian_i}", text)
+
+    def test_other_subckt_untouched(self):
+        text, _, _ = stab.insert_probe(self.TEXT, "sub", "m1", 1)
+        self.assertIn("x1 a mid sub", text)
+        self.assertIn("m1 q p_cut 0 0 nmos w=1", text)
+
+    def test_missing_instance_fails(self):
+        with self.assertRaises(stab.StabError):
+            stab.insert_probe(self.TEXT, "top", "r9", 0)
+
+    def test_parameter_is_no_terminal(self):
+        with self.assertRaises(stab.StabError):
+            stab.insert_probe(self.TEXT, "sub", "m1", 4)
+
+
+class Sweep(unittest.TestCase):
+
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(Path(handle.name).unlink)
+        return handle.name
+
+    def test_reads_pairs(self):
+        frequencies, columns = stab.read_sweep(self.write("1 2 3 4 5\n10 6 7 8 9\n"))
+        self.assertEqual(frequencies, [1, 10])
+        self.assertEqual(columns[1], [4 + 5j, 8 + 9j])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            stab.read_sweep("/nonexistent/voltage.txt")
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(stab.StabError):
+            stab.read_sweep(self.write("1 2 3\n10 nonsense 7\n"))
+
+    def test_short_row_fails(self):
+        with self.assertRaises(stab.StabError):
+            stab.read_sweep(self.write("1 2 3 4 5\n10 6 7 8\n"))
+
+    def test_empty_file_fails(self):
+        with self.assertRaises(stab.StabError):
+            stab.read_sweep(self.write("\n"))
+
+
+if __name__ == "__main__":
+    unittest.main()
