@@ -4,8 +4,8 @@ bunip channel: start from rest, Q 13 at 6 ms, Q 40 at 9 ms
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bunip.spice
+.include ctrl_cosim.spice
 .include fixture.spice
 .param vdd=1.8
 * The whole channel runs at reltol 1e-3 because the gate netlist makes every
@@ -40,7 +40,7 @@ tran 0.1u 11.5m 0 0.5u
 meas tran i_startup_max max i(vloop) from=0.3m to=6m
 meas tran i_target avg i(vloop) from=8.5m to=9m
 meas tran i_end avg i(vloop) from=11.2m to=11.5m
-let switch_ok = (i_startup_max < 1.2m) & (i_target > 1.2m) & (i_end < 1.2m)
+let switch_ok = (i_startup_max lt 1.2m) and (i_target gt 1.2m) and (i_end lt 1.2m)
 
 * latency in tank cycles of 20.05 kHz
 meas tran t_on when i(vloop)=1.2m rise=1 td=6m

@@ -4,8 +4,8 @@ bunip damped: heavy target from rest and as a step from Q 40
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bunip.spice
+.include ctrl_cosim.spice
 .include fixture.spice
 .param vdd=1.8
 * The whole channel runs at reltol 1e-3 because the gate netlist makes every
@@ -41,7 +41,8 @@ save i(vloop)
 * from rest at Q 3
 tran 0.1u 4.5m 0 0.5u
 meas tran i_rest avg i(vloop) from=4.2m to=4.5m
-let rest_on = i_rest > 1.2m
+let rest_on = i_rest gt 1.2m
+print rest_on
 
 * step from Q 40 to Q 3 at 4 ms, on within 40 cycles
 alterparam q3_at_rest=0
@@ -49,9 +50,8 @@ reset
 tran 0.1u 6m 0 0.5u
 meas tran i_before avg i(vloop) from=3.7m to=4m
 meas tran i_step avg i(vloop) from=5.7m to=6m
-let step_on = (i_before < 1.2m) & (i_step > 1.2m)
-
-print rest_on step_on
+let step_on = (i_before lt 1.2m) and (i_step gt 1.2m)
+print step_on
 .endc
 
 .end

@@ -4,8 +4,8 @@ bunip idd: whole channel at Q 40, core supply current
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bunip.spice
+.include ctrl_cosim.spice
 .include fixture.spice
 .param vdd=1.8
 * The whole channel runs at reltol 1e-3 because the gate netlist makes every

@@ -4,8 +4,8 @@ bunip osc: whole channel from rest at Q 40, tank amplitude
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bunip.spice
+.include ctrl_cosim.spice
 .include fixture.spice
 .param vdd=1.8
 * The whole channel runs at reltol 1e-3 because the gate netlist makes every
@@ -43,7 +43,7 @@ tran 0.1u 4m 0 0.5u
 meas tran tank_max max v(tank) from=3.5m to=4m
 meas tran tank_min min v(tank) from=3.5m to=4m
 let amp_mv = 1000 * (tank_max - tank_min) / 2
-let started = amp_mv > 50
+let started = amp_mv gt 50
 print started amp_mv
 .endc
 

@@ -59,7 +59,7 @@ meas tran rect_mean avg rect_vb from=200u to=1.2m
 meas tran abs_mean avg abs_lc from=200u to=1.2m
 meas tran repl_mean avg v(repl) from=200u to=1.2m
 meas tran tap_mean avg v(tap) from=200u to=1.2m
-if rect_mean > 1e29 | abs_mean > 1e29 | repl_mean > 1e29 | tap_mean > 1e29 | tend < 1.1999m
+if (rect_mean gt 1e29) or (abs_mean gt 1e29) or (repl_mean gt 1e29) or (tap_mean gt 1e29) or (tend lt 1.1999m)
   echo "rect: measurement failed, no figures"
 else
   let dc_error_pct = 100 * (rect_mean - abs_mean) / abs_mean

@@ -10,7 +10,6 @@
 .include bunip_comp.spice
 .include bunip_clk.spice
 .include bunip_out.spice
-.include ../build/ctrl/bunip_ctrl.spice
 
 .subckt bunip VDD VDDO VSS IREF LEV VB LC FB RST_N OUT
 
