@@ -34,7 +34,7 @@ xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 .control
 set num_threads=1
 save v(lc) v(vb) i(vloop) v(xdut.det) v(xdut.out_on) v(xdut.filt) v(xdut.repl)
-tran 0.1u 11.5m 0 0.5u
+tran 0.1u 11.5m 0 0.5u uic
 
 * off through start-up, on after Q 13, off after Q 40
 meas tran i_startup_max max i(vloop) from=0.3m to=6m

@@ -39,7 +39,7 @@ set num_threads=1
 save i(vloop)
 
 * from rest at Q 3
-tran 0.1u 4.5m 0 0.5u
+tran 0.1u 4.5m 0 0.5u uic
 meas tran i_rest avg i(vloop) from=4.2m to=4.5m
 let rest_on = i_rest gt 1.2m
 print rest_on
@@ -47,7 +47,7 @@ print rest_on
 * step from Q 40 to Q 3 at 4 ms, on within 40 cycles
 alterparam q3_at_rest=0
 reset
-tran 0.1u 6m 0 0.5u
+tran 0.1u 6m 0 0.5u uic
 meas tran i_before avg i(vloop) from=3.7m to=4m
 meas tran i_step avg i(vloop) from=5.7m to=6m
 let step_on = (i_before lt 1.2m) and (i_step gt 1.2m)

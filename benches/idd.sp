@@ -33,7 +33,7 @@ xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 .control
 set num_threads=1
 save i(vdd)
-tran 0.1u 4m 0 0.5u
+tran 0.1u 4m 0 0.5u uic
 
 * VDD alone, IREF included; VDDO feeds the output branch and its reference
 meas tran idd avg i(vdd) from=3m to=4m

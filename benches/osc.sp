@@ -37,7 +37,7 @@ rtank tank 0 1meg
 .control
 set num_threads=1
 save v(tank)
-tran 0.1u 4m 0 0.5u
+tran 0.1u 4m 0 0.5u uic
 
 * peak over the last ten cycles
 meas tran tank_max max v(tank) from=3.5m to=4m

@@ -44,7 +44,7 @@ xcomp   vdd 0 filt repl det ibcomp bunip_comp
 .control
 set num_threads=1
 save v(rect) v(vb) v(lc) v(repl) v(tap)
-tran 50n 1.2m 0 50n
+tran 50n 1.2m 0 50n uic
 
 * Control-mode meas is used because ngspice 45 keeps no vectors from .meas in batch mode and
 * rejects v(rect,vb) in avg. A failed meas leaves the sentinel, and a short run would clip the window.

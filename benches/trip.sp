@@ -16,7 +16,7 @@ bunip trip: trip and release amplitudes against the level reference
 .control
 set num_threads=1
 save v(det) v(env) v(levd)
-tran 0.1u 5.4m 0 0.5u
+tran 0.1u 5.4m 0 0.5u uic
 
 meas tran v_level avg v(levd) from=0.5m to=5.4m
 meas tran t_trip when v(det)=0.9 rise=1 td=0.9m

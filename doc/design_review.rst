@@ -76,3 +76,40 @@ a run that exists in this project.
        analog, which runs DRC, LVS and the rect bench on the extracted
        netlist at all four amplitudes and every corner.
      - not built yet (listed in signoff/pending)
+
+2. Changes to the plan
+======================
+
+The changes below were made while building the channel. Each is a departure
+from the plan with its reason. None has had a review of its own yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - bunip_comp has no internal hysteresis.
+     - Its hysteresis loop kept ngspice from finding the operating point at
+       ss, 1.62 V and -40 C (doc/notes/23-comp-operating-point.rst). The tap
+       switch gives 25 mV of hysteresis at the filter output within about
+       1 us, and the 4-cycle debounce rejects chatter.
+     - trip and channel benches
+   * - The whole-channel benches run bunip_ctrl through d_cosim (Verilator).
+     - The gate netlist loses flop states beside the analog blocks in ngspice
+       (doc/notes/22-logic-transistors.rst). The gate netlist is still built.
+     - channel, damped, osc and idd benches; the transistor run is listed in
+       signoff/pending
+   * - The trip and drift benches drive LC from a sine source of 1 kohm riding
+       on VB, not a tank driven by a bench current.
+     - A driven tank adds its own envelope lag (0.64 ms at Q 40) to the
+       filter's, so the sweep would need to be several times slower for the
+       same 0.3% rate error.
+     - trip and drift benches
+   * - bunip_clk compares its capacitor with two taps of a res_high_po string
+       instead of using a Schmitt trigger.
+     - The current-starved Schmitt trigger had wandering thresholds and made
+       every clock edge cost about 400 Newton iterations
+       (doc/notes/17-clk-schmitt.rst).
+     - channel and damped benches

@@ -1,5 +1,5 @@
 * ============================================================================
-* bunip_comp.spice          two-stage comparator with small hysteresis
+* bunip_comp.spice          two-stage comparator for the trip decision
 * ============================================================================
 
 .subckt bunip_comp VDD VSS INP INN DET IBCOMP
@@ -15,16 +15,6 @@ xmnt tail   nbias  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.
 xmn1 o1 INP tail VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn2 o2 INN tail VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* hysteresis
-* A narrow copy of the INP device steers its current to whichever side holds
-* the present decision, which gives 1 to 2 mV of hysteresis. A cross-coupled
-* load would need a ratio within 2% of unity for so little.
-xmnh1 hd  INP hm1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ L = 60 um in three, 0.7% of the INP device
-xmnh2 hm1 INP hm2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnh3 hm2 INP tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmsa o1 out hd   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmsb o2 DET hd   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * mirror load
 * Two devices in series give L = 40 um, so the load's share of the offset
 * stays near 0.14 mV at gm_load/gm_in of 0.27.
@@ -39,6 +29,8 @@ xmp3 y   o2    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=1
 xmn3 y   nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output inverters, det high while INP is below INN
+* The trip and release taps give the hysteresis, so the comparator has none
+* of its own.
 xmpo out y   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmno out y   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmpd DET out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

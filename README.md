@@ -32,9 +32,13 @@ FB --+ |                   |                           |
                                                               +----------+
 ```
 
-Each block is one SPICE subcircuit in `spice/`; `spice/bunip.spice` only
-connects them. The controller is `rtl/bunip_ctrl.sv`, synthesised by Yosys to
-sky130_fd_sc_hd cells and simulated as their transistors.
+Each block is one SPICE subcircuit in `spice/`, and `spice/bunip.spice` only
+connects them. The controller is `rtl/bunip_ctrl.sv`. `make ctrl` synthesises
+it with Yosys to sky130_fd_sc_hd cells and writes the gate netlist as SPICE.
+The whole-channel benches run it through ngspice's d_cosim instead, because
+the gate netlist loses flop states beside the analog blocks in ngspice
+(`doc/notes/22-logic-transistors.rst`). That run stays open in
+`signoff/pending`.
 
 ## 2. Results
 
@@ -68,6 +72,7 @@ scripts, runs `signoff run` on each configuration and prints
 |------|-----|
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of bunip_ctrl |
+| Verilator and g++ | bunip_ctrl for d_cosim in the whole-channel benches |
 | Python 3 | logic netlister and stability bench |
 | GNU make, patch | build |
 | SKY130A PDK at `$PDK_ROOT` | device models and sky130_fd_sc_hd cells |
