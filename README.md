@@ -42,12 +42,41 @@ the gate netlist loses flop states beside the analog blocks in ngspice
 
 ## 2. Results
 
-The table below gives the figures of the last runs, all from the schematic
-(no block is drawn yet), each with the bench and corner that made it. The
-limits are the specification's. Rows that are not met are listed in
-`signoff/pending`.
+The table below gives the figures of one `make check` run in a clean clone
+(`signoff run signoff/bunip.toml`, verdict SIGNOFF OPEN). Every figure comes
+from the schematic, since no block is drawn yet. The limits are the
+specification's, and ss_cold is ss, 1.62 V, -40 C and ff_hot is ff, 1.98 V,
+105 C. The trip sigma comes from 30 fixed-seed mismatch samples at tt. Rows
+and parts not yet built are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | tt | tt, ss_cold and ff_hot | bench |
+|-----|-------|----|------------------------|-------|
+| oscillator starts from rest | 1 | 1 | 1 at every corner | osc |
+| undamped tank amplitude, Q 40 | 270 to 330 mV | 317.5 mV | 316.5 to 317.8 mV | osc |
+| output off, on after Q 13, off after Q 40 (tt) | 1 | 1 | tt only | channel |
+| cycles from the Q 13 step to on | 0 to 40 | 9.5 | 9.5 to 10.6 | channel |
+| cycles from the Q 40 step to off | 0 to 40 | 18.3 | 18.3 to 19.4 | channel |
+| rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.14 to 0.31 % | 0.11 to 0.40 % | rect |
+| trip amplitude sigma, 30 samples | at most 2 mV | 1.62 mV | tt only | trip |
+| trip ratio | 0.647 to 0.687 | 0.6686 | tt only | trip |
+| release ratio | 0.776 to 0.824 | 0.7984 | tt only | trip |
+| trip ratio drift (supply, temperature) | -3 to 3 % | -0.12 to 0.02 % | -0.12 to 0.11 % | drift |
+| release ratio drift | -3 to 3 % | -0.06 to -0.01 % | -0.07 to 0.04 % | drift |
+| trip ratio drift, stretch | -1 to 1 % | as above | -0.12 to 0.11 % | drift |
+| loop current, off, OUT 0.5 to 1.5 V | 0.36 to 0.44 mA | 0.403 to 0.405 mA | 0.402 to 0.407 mA | out |
+| loop current, on, OUT 0.5 to 1.5 V | 1.8 to 2.2 mA | 2.016 to 2.023 mA | 2.009 to 2.033 mA | out |
+| core supply current | at most 120 uA | 67.1 uA | tt only | idd |
+| phase margin, inverting amplifier | at least 45 deg | 64.5 deg | 57.6 to 74.5 deg | stab |
+| phase margin, follower | at least 45 deg | 69.7 deg | 53.7 to 88.2 deg | stab |
+| phase margin, replica follower | at least 45 deg | 64.1 deg | 48.3 to 81.4 deg | stab |
+| phase margin, VB buffer with tank | at least 45 deg | 76.0 deg | 72.5 to 81.7 deg | stab |
+| output on from rest at Q 3 (project row) | 1 | 1 | 1 at every corner | damped |
+| output on after a step to Q 3 (project row) | 1 | 1 | 1 at every corner | damped |
+| model agreement, logic bench, reset test, flow | | not built | | pending |
+
+The core supply current includes the 10 uA of IREF, which the bench feeds from
+VDD, and leaves out the controller, which runs in d_cosim in that bench (its
+sky130_fd_sc_hd cells would add well under 1 uA at 40 kHz, an estimate).
 
 ## 3. Use
 
