@@ -8,9 +8,8 @@ bunip damped: heavy target from rest and as a step from Q 40
 .include ctrl_cosim.spice
 .include fixture.spice
 .param vdd=1.8
-* The whole channel runs at reltol 1e-3 because the gate netlist makes every
-* Newton step costly, and this bench reads levels and edges, not the 0.1%
-* averages of the rect and trip benches.
+* The whole channel runs at reltol 1e-3 to keep its run short. This bench
+* reads levels and edges, not the 0.1% averages of the rect and trip benches.
 .options reltol=1e-3 rshunt=1e12 klu
 .param q3_at_rest=1
 
