@@ -12,6 +12,7 @@ bunip damped: heavy target from rest and as a step from Q 40
 * reads levels and edges, not the 0.1% averages of the rect and trip benches.
 .options reltol=1e-3 rshunt=1e12 klu
 .param q3_at_rest=1
+.param tstep=4m
 
 * supplies and references
 vdd   vdd   0  pwl(0 0 100u {vdd})
@@ -24,10 +25,10 @@ vrst  rsts  0  pwl(0 0 200u 0 202u {vdd})
 rrst  rsts  rst_n 1k
 
 * coil, Q 3 target and loop
-* The first run has the target present before power-up, the second steps it
-* in at 4 ms, after blanking has ended (3.4 ms) with the output off.
+* The first run has the target present before power-up. The second steps it
+* in at tstep, which the first run places after the end of blanking.
 xtank lc fb vb qstep bench_tank rq=4.09k
-vq    qstep 0  pwl(0 {q3_at_rest} 4m {q3_at_rest} 4.003m 1)
+vq    qstep 0  pwl(0 {q3_at_rest} {tstep} {q3_at_rest} {tstep + 3u} 1)
 vloop 0 loop -1.0
 rloop loop out 10
 
@@ -35,21 +36,52 @@ xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 
 .control
 set num_threads=1
-save i(vloop)
+save i(vloop) v(xdut.clk)
 
 * from rest at Q 3
-tran 0.1u 4.5m 0 0.5u uic
-meas tran i_rest avg i(vloop) from=4.2m to=4.5m
-let rest_on = i_rest gt 1.2m
-print rest_on
+* Blanking ends at the 128th clock edge after reset and the output register
+* takes one more, so the 129th edge bounds it at whatever clock this corner
+* runs. A failed measure leaves its sentinel.
+let t_blank = 1
+let i_rest = 0
+tran 0.1u 5.2m 0 0.5u uic
+meas tran t_blank when v(xdut.clk)=0.9 rise=129 td=202u
+let rest_on = 0
+if t_blank lt 4.8m
+  let window_start = t_blank + 0.1m
+  let window_end = t_blank + 0.4m
+  meas tran i_rest avg i(vloop) from=$&window_start to=$&window_end
+  let rest_on = i_rest gt 1.2m
+else
+  echo "damped: blanking did not end by 4.8 ms"
+end
+print t_blank rest_on
 
-* step from Q 40 to Q 3 at 4 ms, on within 40 cycles
-alterparam q3_at_rest=0
-reset
-tran 0.1u 6m 0 0.5u uic
-meas tran i_before avg i(vloop) from=3.7m to=4m
-meas tran i_step avg i(vloop) from=5.7m to=6m
-let step_on = (i_before lt 1.2m) and (i_step gt 1.2m)
+* step from Q 40 to Q 3 after blanking, on within 40 cycles
+* The times go into shell variables, because the second run starts a plot
+* that does not hold the first one's vectors.
+let step_on = 0
+if t_blank lt 4.8m
+  let step_at = t_blank + 0.3m
+  let stop_at = step_at + 2m
+  let before_start = step_at - 0.25m
+  let after_start = step_at + 1.7m
+  let after_end = step_at + 1.995m
+  set step_at = "$&step_at"
+  set stop_at = "$&stop_at"
+  set before_start = "$&before_start"
+  set after_start = "$&after_start"
+  set after_end = "$&after_end"
+  alterparam q3_at_rest=0
+  alterparam tstep = $step_at
+  reset
+  tran 0.1u $stop_at 0 0.5u uic
+  let i_before = 1
+  let i_step = 0
+  meas tran i_before avg i(vloop) from=$before_start to=$step_at
+  meas tran i_step avg i(vloop) from=$after_start to=$after_end
+  let step_on = (i_before lt 1.2m) and (i_step gt 1.2m)
+end
 print step_on
 .endc
 

@@ -27,6 +27,11 @@ LOOPS = {
     "vb":       ("bunip_bias", "xinvb", 1, False, "benches/stab_vb.spice"),
 }
 
+# Unlisted parents that the loops cut through. signoff hands over the leaf
+# cells alone, so each parent's own subcircuit is taken from its file and
+# the file's includes of those leaves are left behind.
+PARENTS = {"bunip_rect": "spice/bunip_rect.spice"}
+
 SWEEP = "ac dec 40 10 1g"
 
 
@@ -216,6 +221,14 @@ def find_instance(circuit, subckt):
     return found[0][0].lower(), found[0][1:-1]
 
 
+def subckt_text(text, subckt):
+    """The lines of one subcircuit definition, from .subckt to its .ends."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends\b[^\n]*", text)
+    if found is None:
+        raise StabError(f"no subcircuit {subckt} to take")
+    return found.group(0) + "\n"
+
+
 def subckt_ports(text, subckt):
     for line in text.splitlines():
         words = line.split()
@@ -232,6 +245,11 @@ def main():
     except KeyError as missing:
         sys.exit(f"stab.py: {missing} is not set; run it as a signoff command bench")
     root = Path.cwd()
+    try:
+        for parent, path in PARENTS.items():
+            netlist += subckt_text((root / path).read_text(), parent)
+    except (OSError, StabError) as error:
+        sys.exit(f"stab.py: {error}")
     failed = False
     for name in LOOPS:
         try:

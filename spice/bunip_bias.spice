@@ -25,16 +25,16 @@ xref9     ref_drain  IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8  
 xref10    ref_drain  IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * oscillator tail
-xosc1     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same unit and count as the reference
-xosc2     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xosc3     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xosc4     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xosc5     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xosc6     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xosc7     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xosc8     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xosc9     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xosc10    IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xosc1     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=7.56 l=8   ad=2.19 as=2.19 pd=15.70 ps=15.70 $ 0.945 of a reference unit centres the Q 40 amplitude at 300 mV
+xosc2     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=7.56 l=8   ad=2.19 as=2.19 pd=15.70 ps=15.70
+xosc3     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=7.56 l=8   ad=2.19 as=2.19 pd=15.70 ps=15.70
+xosc4     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=7.56 l=8   ad=2.19 as=2.19 pd=15.70 ps=15.70
+xosc5     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=7.56 l=8   ad=2.19 as=2.19 pd=15.70 ps=15.70
+xosc6     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=7.56 l=8   ad=2.19 as=2.19 pd=15.70 ps=15.70
+xosc7     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=7.56 l=8   ad=2.19 as=2.19 pd=15.70 ps=15.70
+xosc8     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=7.56 l=8   ad=2.19 as=2.19 pd=15.70 ps=15.70
+xosc9     IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=7.56 l=8   ad=2.19 as=2.19 pd=15.70 ps=15.70
+xosc10    IOSC       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=7.56 l=8   ad=2.19 as=2.19 pd=15.70 ps=15.70
 
 * block biases
 xbosc1    bosc_c     IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58

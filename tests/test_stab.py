@@ -120,6 +120,17 @@ class Probe(unittest.TestCase):
         with self.assertRaises(stab.StabError):
             stab.insert_probe(self.TEXT, "sub", "m1", 4)
 
+    def test_parent_taken_alone(self):
+        # a parent file's includes of its leaves stay behind
+        text = ".include leaf.spice\n" + self.TEXT
+        block = stab.subckt_text(text, "top")
+        self.assertEqual(block, ".subckt top a b\nx1 a mid sub\nr1 mid b 1k\n.ends top\n")
+        self.assertEqual(stab.subckt_text(text, "SUB"), ".subckt sub p q\nm1 q p 0 0 nmos w=1\n.ends sub\n")
+
+    def test_missing_parent_fails(self):
+        with self.assertRaises(stab.StabError):
+            stab.subckt_text(self.TEXT, "to")
+
 
 class Sweep(unittest.TestCase):
 
