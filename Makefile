@@ -4,10 +4,12 @@
 
 PDK_ROOT  ?= /opt/pdk
 PYTHON    ?= python3
+PYTHON_EXE ?= $(PYTHON)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL      := build/ctrl
+GDS       := build/gds
 
-.PHONY: all ctrl test signoff check channel clean
+.PHONY: all ctrl gds layout-png test signoff check channel clean
 
 all: ctrl
 
@@ -34,12 +36,23 @@ $(CTRL)/bunip_ctrl_cosim.so: sim/bunip_ctrl_cosim.v rtl/bunip_ctrl.sv
 	test -f $(CTRL)/cosim/bunip_ctrl_cosim.so
 	cp $(CTRL)/cosim/bunip_ctrl_cosim.so $@
 
+# drawn rectifier leaves, one GDS a leaf
+gds: $(GDS)/bunip_rect_core.gds
+
+$(GDS)/bunip_rect_core.gds: layout/bunip_rect.py
+	$(PYTHON_EXE) layout/bunip_rect.py $(GDS)
+
+layout-png: doc/bunip_rect_core.png
+
+doc/bunip_rect_core.png: $(GDS)/bunip_rect_core.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
 # the project's own tests
-test: ctrl
+test: ctrl gds
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # every check of every configuration
-signoff: ctrl
+signoff: ctrl gds
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \
@@ -55,3 +68,49 @@ channel: ctrl
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: crossings crossing-runs mismatch
+
+RECORD_JOBS   ?= 4
+CROSSINGS_OUT ?= build/crossings
+MISMATCH_OUT  ?= build/mismatch
+MISMATCH_TT   := signoff sim signoff/bunip.toml trip --corner tt --samples 100 --schematic
+MISMATCH_SS   := signoff sim signoff/bunip.toml trip --corner ss_cold --samples 30 --schematic
+
+# trip sigma, 100 samples at tt and 30 at ss_cold
+# A failed sample must still reach the record, so signoff's exit status is
+# left to the script, which fails on a run that gave no figure.
+mismatch:
+	mkdir -p $(MISMATCH_OUT)
+	-$(MISMATCH_TT) -j $(RECORD_JOBS) --out $(MISMATCH_OUT)/tt > $(MISMATCH_OUT)/tt.txt 2>&1
+	-$(MISMATCH_SS) -j $(RECORD_JOBS) --out $(MISMATCH_OUT)/ss_cold > $(MISMATCH_OUT)/ss_cold.txt 2>&1
+	$(PYTHON) scripts/mismatch.py doc/mismatch.rst \
+	    --run $(MISMATCH_OUT)/tt "$(MISMATCH_TT)" \
+	    --run $(MISMATCH_OUT)/ss_cold "$(MISMATCH_SS)"
+
+# each block's shortest bench at the crossing corners, one folder a run
+CROSSING_CORNERS := ss_cold_rclow ff_hot_lv_rclow ff_hot_lv_rchigh ss_hot_lv_rchigh
+CROSSING_BENCHES := osc rect trip out stab damped clk
+CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),\
+                        $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS_OUT)/$(corner)/$(bench).txt))
+CROSSING_AT_rect := --at amp_pk=100m
+CROSSING_AT_out  := --at vout=0.5
+
+crossings: ctrl
+	rm -rf $(CROSSINGS_OUT)
+	$(MAKE) --no-print-directory -j $(RECORD_JOBS) crossing-runs
+	$(PYTHON) scripts/crossings.py doc/crossings.rst $(CROSSING_LOGS)
+
+crossing-runs: $(CROSSING_LOGS)
+
+# Each log starts with its command and ends with signoff's exit status, so
+# that a failed or unfinished run is recorded rather than stopping make.
+$(CROSSINGS_OUT)/%.txt:
+	mkdir -p $(@D)
+	echo "$(strip signoff sim signoff/crossings/bunip.toml $(*F) --corner $(*D) --schematic --samples 0 $(CROSSING_AT_$(*F)) -j 1)" > $@
+	signoff sim signoff/crossings/bunip.toml $(*F) --corner $(*D) --schematic --samples 0 \
+	    $(CROSSING_AT_$(*F)) -j 1 --out $(CROSSINGS_OUT)/$* >> $@ 2>&1; echo "exit status $$?" >> $@
