@@ -37,14 +37,17 @@ $(CTRL)/bunip_ctrl_cosim.so: sim/bunip_ctrl_cosim.v rtl/bunip_ctrl.sv
 	cp $(CTRL)/cosim/bunip_ctrl_cosim.so $@
 
 # drawn rectifier leaves, one GDS a leaf
-gds: $(GDS)/bunip_rect_core.gds
+RECT_LEAVES := bunip_rect_core bunip_rect_famp bunip_rect_iamp bunip_rect_cmp \
+               bunip_rect_res
 
-$(GDS)/bunip_rect_core.gds: layout/bunip_rect.py
+gds: $(RECT_LEAVES:%=$(GDS)/%.gds)
+
+$(RECT_LEAVES:%=$(GDS)/%.gds) &: layout/bunip_rect.py
 	$(PYTHON_EXE) layout/bunip_rect.py $(GDS)
 
-layout-png: doc/bunip_rect_core.png
+layout-png: $(RECT_LEAVES:%=doc/%.png)
 
-doc/bunip_rect_core.png: $(GDS)/bunip_rect_core.gds scripts/layout_png.py
+doc/%.png: $(GDS)/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # the project's own tests

@@ -28,6 +28,86 @@ TRACK_WIDTH      = 0.3
 TRACK_PITCH      = 0.7
 STRAP_WIDTH      = 0.32
 RING_GAP         = 1.0     # diffusion to guard ring
+TIE_OFFSET       = 0.9     # last diffusion to a well tie
+TAP_OVERHANG     = 1.5     # last diffusion to the end of a well's tap
+PART_GAP         = 2.0     # between wells, resistors and capacitors
+RES_PITCH        = 1.0     # strips of one resistor
+LANE_PITCH       = 0.6     # metal 2 columns over resistor heads
+LANE_INSET       = 0.25    # head metal edge to the first column
+CAP_REACH        = 1.0     # capacitor plate edge to its via
+
+# follower amplifier, a finger each unless noted
+FAMP_PAIR_W        = 22.5    # two fingers a device
+FAMP_PAIR_L        = 20.0
+FAMP_TAIL_W        = 13.5
+FAMP_TAIL_L        = 8.0
+FAMP_SINK_W        = 10.0
+FAMP_SINK_L        = 20.0
+FAMP_CASCODE_W     = 4.0
+FAMP_CASCODE_L     = 1.0
+FAMP_MIRROR_W      = 11.0
+FAMP_MIRROR_L      = 20.0
+FAMP_OUT_W         = 10.0
+FAMP_OUT_L         = 2.0
+FAMP_OUT_SINK_W    = 7.5
+FAMP_OUT_SINK_L    = 20.0
+FAMP_ZERO_L        = 120.0   # res_high_po, one strip
+FAMP_MILLER_SIDE   = 45.0    # cap_mim_m3_1, square
+
+# inverting amplifier
+IAMP_TAIL_W        = 10.0
+IAMP_TAIL_L        = 20.0
+IAMP_PAIR_W        = 10.0
+IAMP_PAIR_L        = 20.0
+IAMP_FOLD_W        = 14.0    # four fingers a device
+IAMP_FOLD_L        = 20.0
+IAMP_CASCODE_W     = 4.0
+IAMP_CASCODE_L     = 1.0
+IAMP_MIRROR_W      = 2.4
+IAMP_MIRROR_L      = 20.0
+IAMP_OUT_W         = 6.0
+IAMP_OUT_L         = 2.0
+IAMP_OUT_SOURCE_W  = 10.0    # four fingers, two rows
+IAMP_OUT_SOURCE_L  = 4.0
+IAMP_ZERO_L        = 25.0    # res_high_po, four strips in series
+IAMP_ZERO_STRIPS   = 4
+IAMP_MILLER_SIDE   = 32.0    # cap_mim_m3_1, square
+
+# sign comparator
+CMP_TAIL_W         = 10.0
+CMP_TAIL_L         = 20.0
+CMP_PAIR_W         = 8.0
+CMP_PAIR_L         = 2.0
+CMP_LOAD_W         = 2.0     # diode loads and output sources
+CMP_LOAD_L         = 8.0
+CMP_CROSS_W        = 1.0
+CMP_CROSS_L        = 8.0
+CMP_MIRROR_W       = 1.0
+CMP_MIRROR_L       = 4.0
+CMP_SLOW_N_W       = 0.5     # first inverter
+CMP_SLOW_P_W       = 1.0
+CMP_SLOW_L         = 1.0
+CMP_LOGIC_N_W      = 0.5     # second inverter and the gates
+CMP_LOGIC_P_W      = 1.0
+CMP_GATE_P_W       = 2.0
+CMP_LOGIC_L        = 0.5
+
+# input and feedback resistors, their capacitors, local bias
+RES_SEGMENT_L      = 252.0   # res_high_po, eight a resistor
+RES_CAP_SIDE       = 55.0    # cap_mim_m3_1, square
+BIAS_UNIT_W        = 4.5     # IBRECT mirror: eight units, four, one
+BIAS_UNIT_L        = 8.0
+BIAS_SINK_W        = 5.0
+BIAS_SINK_L        = 20.0
+BIAS_NC_W          = 0.7
+BIAS_NC_L          = 20.0
+BIAS_SOURCE_W      = 2.5     # sinks of PC and PO
+BIAS_SOURCE_L      = 20.0
+BIAS_PC_W          = 3.0
+BIAS_PC_L          = 20.0
+BIAS_PO_W          = 10.0
+BIAS_PO_L          = 4.0
+
 
 # ----------------------------------------------------------------------------
 # SKY130 layers and the rules the primitives are built on
@@ -42,6 +122,14 @@ MCON      = (67, 44)
 MET1      = (68, 20)
 VIA       = (68, 44)
 MET2      = (69, 20)
+VIA2      = (69, 44)
+MET3      = (70, 20)
+VIA3      = (70, 44)
+MET4      = (71, 20)
+NWELL     = (64, 20)
+POLY_RES  = (66, 13)
+RPM       = (86, 20)
+CAPM      = (89, 44)
 NSDM      = (93, 44)
 PSDM      = (94, 20)
 NPC       = (95, 20)
@@ -64,7 +152,25 @@ DIFF_LICON    = 0.06       # diffusion around a licon
 LI_LICON      = 0.08       # local interconnect or poly past a licon
 NPC_LICON     = 0.1
 MET1_MCON     = 0.06
+MET1_SPACE    = 0.14
 PAD_INSET     = 0.26       # gate pad mcon from the gate edge, long gates
+WELL_EDGE     = 0.18       # n-well around p diffusion and n tap
+
+RES_WIDTH     = 0.35       # res_high_po strip
+RES_SLOT      = 2.0        # head licon, along the strip
+SLOT_WIDTH    = 0.19       # head licon, across the strip
+RES_SLOT_GAP  = 0.1        # body end to head licon
+RES_NPC       = 0.095
+RES_PSDM      = 0.11
+RPM_WIDTH     = 1.27
+RPM_END       = 0.2
+
+VIA2_SIZE     = 0.2        # via2 and via3
+VIA_PAD       = 0.5        # metal around a via2 or via3, met3 area
+MIM_MET3      = 0.14       # bottom plate around capm
+MIM_VIA_EDGE  = 0.2        # capm around via3
+MIM_VIA_PITCH = 0.8
+ISLAND_GAP    = 1.3        # other metal 3 from a bottom plate
 
 
 def snap(value):
@@ -102,8 +208,8 @@ class Canvas:
 # Primitives
 # ----------------------------------------------------------------------------
 
-def nmos(canvas, trans, w, l, lvt=False):
-    """NMOS finger, channel along x from 0 to l, gate contact above w.
+def mosfet(canvas, trans, w, l, implant, lvt=False):
+    """MOS finger, channel along x from 0 to l, gate contact above w.
 
     Returns the metal 1 boxes of both diffusions and of the gate contact.
     """
@@ -111,7 +217,7 @@ def nmos(canvas, trans, w, l, lvt=False):
     sd = SOURCE_DRAIN
 
     device.rect(DIFF, -sd, 0, l + sd, w)
-    device.rect(NSDM, -sd - IMPLANT, -IMPLANT, l + sd + IMPLANT, w + IMPLANT)
+    device.rect(implant, -sd - IMPLANT, -IMPLANT, l + sd + IMPLANT, w + IMPLANT)
     if lvt:
         device.rect(LVTN, -sd - LVT_ENCLOSURE, -LVT_ENCLOSURE,
                     l + sd + LVT_ENCLOSURE, w + LVT_ENCLOSURE)
@@ -160,16 +266,25 @@ def nmos(canvas, trans, w, l, lvt=False):
     return {name: place * box for name, box in terminals.items()}
 
 
+def nmos(canvas, trans, w, l, lvt=False):
+    return mosfet(canvas, trans, w, l, NSDM, lvt)
+
+
+def pmos(canvas, trans, w, l):
+    """PMOS finger; the caller draws its n-well and lvtn."""
+    return mosfet(canvas, trans, w, l, PSDM)
+
+
 def nmos_extent(w, l):
     """Bounding box of nmos() before placement."""
     return db.DBox(-SOURCE_DRAIN, -ENDCAP, l + SOURCE_DRAIN, w + HEAD_GAP + CONTACT + NPC_LICON)
 
 
-def tap_strip(canvas, left, bottom, right, with_metal=False, margin=0.6):
-    """P tap with contacts to local interconnect, optionally metal 1."""
+def tap_strip(canvas, left, bottom, right, with_metal=False, margin=0.6, implant=PSDM):
+    """Tap with contacts to local interconnect, optionally metal 1."""
     top = bottom + TAP_WIDTH
     canvas.rect(TAP, left, bottom, right, top)
-    canvas.rect(PSDM, left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
+    canvas.rect(implant, left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
     inner = left + margin, right - margin
     y = snap(bottom + (TAP_WIDTH - CONTACT) / 2)
     for x in row(inner[1] - inner[0], CONTACT, LICON_PITCH, 0):
@@ -214,8 +329,172 @@ def track(canvas, y, left, right):
     canvas.rect(MET2, left - STRAP_WIDTH / 2, y - half, right + STRAP_WIDTH / 2, y + half)
 
 
+def track_column(canvas, x, y_from, y_to):
+    half = TRACK_WIDTH / 2
+    low, high = sorted((y_from, y_to))
+    canvas.rect(MET2, x - half, low - STRAP_WIDTH / 2, x + half, high + STRAP_WIDTH / 2)
+
+
 def port(canvas, name, layer, x, y):
     canvas.label(layer, name, x, y)
+
+
+def tie(wiring, region, net, x, tap, upward):
+    """Contact on a tap strip, strapped to a track above or below."""
+    y = snap(tap + (TAP_WIDTH - CONTACT) / 2)
+    wiring.canvas.rect(MCON, x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
+    wiring.strap(region, net, x, tap if upward else tap + TAP_WIDTH)
+
+
+def via2(canvas, x, y):
+    half, pad = VIA2_SIZE / 2, VIA_PAD / 2
+    canvas.rect(VIA2, x - half, y - half, x + half, y + half)
+    canvas.rect(MET2, x - pad, y - pad, x + pad, y + pad)
+    canvas.rect(MET3, x - pad, y - pad, x + pad, y + pad)
+
+
+def via3(canvas, x, y):
+    half, pad = VIA2_SIZE / 2, VIA_PAD / 2
+    canvas.rect(VIA3, x - half, y - half, x + half, y + half)
+    canvas.rect(MET3, x - pad, y - pad, x + pad, y + pad)
+    canvas.rect(MET4, x - pad, y - pad, x + pad, y + pad)
+
+
+def resistor(canvas, left, y, length):
+    """res_high_po strip along x, body from left to left + length, centred on y.
+
+    Returns the metal 1 boxes of the left and right heads.
+    """
+    half = RES_WIDTH / 2
+    head = RES_SLOT_GAP + RES_SLOT + LI_LICON
+    start, end = left - head, left + length + head
+    canvas.rect(POLY, start, y - half, end, y + half)
+    canvas.rect(POLY_RES, left, y - half, left + length, y + half)
+    canvas.rect(NPC, start - RES_NPC, y - half - RES_NPC, end + RES_NPC, y + half + RES_NPC)
+    canvas.rect(PSDM, start - RES_PSDM, y - half - RES_PSDM, end + RES_PSDM, y + half + RES_PSDM)
+    canvas.rect(RPM, start - RPM_END, y - RPM_WIDTH / 2, end + RPM_END, y + RPM_WIDTH / 2)
+
+    heads = []
+    for inner, outward in ((left, -1), (left + length, 1)):
+        near = inner + outward * RES_SLOT_GAP
+        far = near + outward * RES_SLOT
+        low, high = sorted((near, far))
+        canvas.rect(LICON, low, y - SLOT_WIDTH / 2, high, y + SLOT_WIDTH / 2)
+        canvas.rect(LI, low - LI_LICON, y - half, high + LI_LICON, y + half)
+        cuts = row(high - low, CONTACT, MCON_PITCH, 0)
+        for x in cuts:
+            canvas.rect(MCON, low + x, y - CONTACT / 2, low + x + CONTACT, y + CONTACT / 2)
+        box = db.DBox(low + cuts[0] - MET1_MCON, y - half,
+                      low + cuts[-1] + CONTACT + MET1_MCON, y + half)
+        canvas.rect(MET1, box.left, box.bottom, box.right, box.top)
+        heads.append(canvas.trans * box)
+    return heads
+
+
+def serpentine(canvas, left, bottom, length, count):
+    """Strips stacked upward from bottom, joined head to head in series.
+
+    Returns the free heads of the first and the last strip.
+    """
+    heads = [resistor(canvas, left, bottom + index * RES_PITCH, length)
+             for index in range(count)]
+    inverse = canvas.trans.inverted()
+    for index in range(count - 1):
+        side = 1 if index % 2 == 0 else 0
+        box = inverse * (heads[index][side] + heads[index + 1][side])
+        canvas.rect(MET1, box.left, box.bottom, box.right, box.top)
+    last = heads[-1][0 if count % 2 == 0 else 1]
+    return heads[0][0], last
+
+
+def mim(canvas, left, bottom, width, length):
+    """cap_mim_m3_1, bottom plate on metal 3, top plate on metal 4."""
+    right, top = left + width, bottom + length
+    canvas.rect(CAPM, left, bottom, right, top)
+    canvas.rect(MET3, left - MIM_MET3, bottom - MIM_MET3, right + MIM_MET3, top + MIM_MET3)
+    canvas.rect(MET4, left, bottom, right, top)
+    inner = width - 2 * MIM_VIA_EDGE, length - 2 * MIM_VIA_EDGE
+    for x in row(inner[0], VIA2_SIZE, MIM_VIA_PITCH, 0):
+        for y in row(inner[1], VIA2_SIZE, MIM_VIA_PITCH, 0):
+            x0, y0 = left + MIM_VIA_EDGE + x, bottom + MIM_VIA_EDGE + y
+            canvas.rect(VIA3, x0, y0, x0 + VIA2_SIZE, y0 + VIA2_SIZE)
+    return db.DBox(left, bottom, right, top)
+
+
+def finger_top(w):
+    return w + HEAD_GAP + CONTACT + NPC_LICON
+
+
+def fet_row(canvas, devices, left, bottom, draw):
+    """Fingers left to right from left, diffusions from bottom up.
+
+    devices holds (name, w, l) and the terminals come back by name.
+    """
+    placed = {}
+    x = left
+    for name, w, l in devices:
+        origin = x + SOURCE_DRAIN
+        placed[name] = draw(canvas, db.DTrans(origin, bottom), w, l)
+        x = origin + l + SOURCE_DRAIN + DEVICE_GAP
+    return placed, x - DEVICE_GAP
+
+
+class Wiring:
+    """Metal 2 tracks by region and net, reached by metal 1 straps."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.levels = {}
+        self.reach = {}
+        self.columns = []
+
+    def region(self, name, nets, bottom):
+        """Stacks the tracks of a region from bottom, returns the region's top."""
+        for index, net in enumerate(nets):
+            self.levels[name, net] = snap(bottom + TRACK_WIDTH / 2 + index * TRACK_PITCH)
+        return bottom + (len(nets) - 1) * TRACK_PITCH + TRACK_WIDTH
+
+    def reached(self, region, net, x):
+        self.reach.setdefault((region, net), []).append(x)
+
+    def strap(self, region, net, x, y_from):
+        y_to = self.levels[region, net]
+        strap(self.canvas, x, y_from, y_to)
+        self.reached(region, net, x)
+        self.columns.append((net, x, min(y_from, y_to), max(y_from, y_to)))
+
+    def terminal(self, region, net, box, upward):
+        x = box.center().x
+        self.strap(region, net, x, box.top if upward else box.bottom)
+
+    def jumper(self, net, x, regions):
+        """Metal 1 column joining one net's tracks in several regions."""
+        ys = [self.levels[region, net] for region in regions]
+        half = STRAP_WIDTH / 2
+        self.canvas.rect(MET1, x - half, min(ys) - half, x + half, max(ys) + half)
+        for region, y in zip(regions, ys):
+            via1(self.canvas, x, y)
+            self.reached(region, net, x)
+        self.columns.append((net, x, min(ys), max(ys)))
+
+    def check(self):
+        """Fails on straps of two nets that would touch."""
+        pitch = STRAP_WIDTH + MET1_SPACE
+        for index, (net, x, low, high) in enumerate(self.columns):
+            for other, x2, low2, high2 in self.columns[index + 1:]:
+                if net != other and abs(x - x2) < pitch and low < high2 + pitch \
+                        and low2 < high + pitch:
+                    raise ValueError(f"straps of {net} and {other} touch at x = {x:.3f}")
+
+    def draw(self, ports):
+        self.check()
+        labelled = set()
+        for (region, net), xs in self.reach.items():
+            y = self.levels[region, net]
+            track(self.canvas, y, min(xs), max(xs))
+            if net in ports and net not in labelled:
+                labelled.add(net)
+                port(self.canvas, net, MET2_TEXT, min(xs), y)
 
 
 # ----------------------------------------------------------------------------
@@ -403,11 +682,647 @@ def draw_core(layout):
 
 
 # ----------------------------------------------------------------------------
+# bunip_rect_famp
+# ----------------------------------------------------------------------------
+
+# Fingers as (name, left, gate, right). The fold sinks stack two devices a
+# side, ordered A B B A so that both stacks share one centroid.
+FAMP_SINKS = [
+    ("os",  "vss", "nb", "out"),
+    ("ca",  "fa",  "nc", "xa"),
+    ("sa1", "fa",  "nb", "ma"),
+    ("sb1", "fb",  "nb", "mb"),
+    ("sb2", "mb",  "nb", "vss"),
+    ("sa2", "ma",  "nb", "vss"),
+    ("cb",  "xb",  "nc", "fb"),
+]
+
+# Input pair interdigitated A B B A A B B A, a dummy at each end.
+FAMP_PAIR = "abbaabba"
+FAMP_PAIR_NETS = {"a": ("tail", "inn", "fa"), "b": ("tail", "inp", "fb")}
+
+FAMP_SOURCES = [
+    ("mt", "vdd", "pb", "tail"),
+    ("ta", "vdd", "xa", "xa"),
+    ("tb", "vdd", "xa", "xb"),
+    ("o",  "vdd", "xb", "out"),
+]
+
+FAMP_PORTS = ("vdd", "vss", "inp", "inn", "out", "pb", "nb", "nc")
+
+
+def draw_famp(layout):
+    cell = layout.create_cell("bunip_rect_famp")
+    top = Canvas(cell)
+    wiring = Wiring(top)
+
+    sink_sizes = {"os": (FAMP_OUT_SINK_W, FAMP_OUT_SINK_L),
+                  "ca": (FAMP_CASCODE_W, FAMP_CASCODE_L),
+                  "cb": (FAMP_CASCODE_W, FAMP_CASCODE_L)}
+    source_sizes = {"mt": (FAMP_TAIL_W, FAMP_TAIL_L), "ta": (FAMP_MIRROR_W, FAMP_MIRROR_L),
+                    "tb": (FAMP_MIRROR_W, FAMP_MIRROR_L), "o": (FAMP_OUT_W, FAMP_OUT_L)}
+    sinks = [(name, *sink_sizes.get(name, (FAMP_SINK_W, FAMP_SINK_L)))
+             for name, *_ in FAMP_SINKS]
+    sources = [(name, *source_sizes[name]) for name, *_ in FAMP_SOURCES]
+    pair = [("dummy_left", FAMP_PAIR_W, FAMP_PAIR_L)] \
+        + [(side + str(index), FAMP_PAIR_W, FAMP_PAIR_L) for index, side in enumerate(FAMP_PAIR)] \
+        + [("dummy_right", FAMP_PAIR_W, FAMP_PAIR_L)]
+
+    # vertical order, bottom up: ring, sinks, tracks, pair well, tracks,
+    # supply well, tracks, ring
+    jumpers = {"tail": ("a", "b"), "out": ("a", "b"),
+               "xa": ("a", "b", "c"), "xb": ("a", "b", "c")}
+    channel = TAP_WIDTH + RING_GAP
+    well_left = channel + len(jumpers) * TRACK_PITCH + ROW_GAP
+    left = well_left + WELL_EDGE + ROW_GAP
+
+    y = TAP_WIDTH + RING_GAP + ENDCAP
+    sink_bottom = y
+    y += max(finger_top(w) for _, w, _ in sinks) + ROW_GAP
+    y = wiring.region("a", ["nb", "nc", "ma", "mb", "fa", "fb", "xa", "xb", "out", "tail"], y)
+    pair_tap = y + ROW_GAP
+    pair_bottom = pair_tap + TAP_WIDTH + ROW_GAP + ENDCAP
+    pair_cover = pair_bottom + finger_top(FAMP_PAIR_W) + ROW_GAP
+    y = wiring.region("b", ["inn", "inp", "tail", "vdd", "xa", "xb", "out"],
+                      pair_cover + TAP_WIDTH + ROW_GAP)
+    supply_tap = y + ROW_GAP
+    source_bottom = supply_tap + TAP_WIDTH + ROW_GAP + ENDCAP
+    source_top = source_bottom + max(finger_top(w) for _, w, _ in sources)
+    y = wiring.region("c", ["pb", "xa", "xb"], source_top + ROW_GAP)
+    ring_top = y + RING_GAP
+
+    # devices
+    placed_sinks, sinks_right = fet_row(top, sinks, left, sink_bottom, nmos)
+    placed_pair, pair_right = fet_row(top, pair, left, pair_bottom, pmos)
+    placed_sources, sources_right = fet_row(top, sources, left, source_bottom, pmos)
+
+    for bottom, right, devices in ((pair_bottom, pair_right, pair),
+                                   (source_bottom, sources_right, sources)):
+        top.rect(LVTN, left - LVT_ENCLOSURE, bottom - LVT_ENCLOSURE, right + LVT_ENCLOSURE,
+                 bottom + max(w for _, w, _ in devices) + LVT_ENCLOSURE)
+
+    # wells and their taps
+    pair_well_right = pair_right + TAP_OVERHANG + WELL_EDGE
+    for tap, upward in ((pair_tap, False), (pair_cover, True)):
+        tap_strip(top, well_left + WELL_EDGE, tap, pair_right + TAP_OVERHANG,
+                  implant=NSDM)
+        tie(wiring, "b" if upward else "a", "tail", pair_right + TIE_OFFSET, tap, upward)
+    top.rect(NWELL, well_left, pair_tap - WELL_EDGE,
+             pair_well_right, pair_cover + TAP_WIDTH + WELL_EDGE)
+
+    supply_well_right = sources_right + TAP_OVERHANG + WELL_EDGE
+    tap_strip(top, well_left + WELL_EDGE, supply_tap, sources_right + TAP_OVERHANG,
+              implant=NSDM)
+    tie(wiring, "b", "vdd", sources_right + TIE_OFFSET, supply_tap, False)
+    top.rect(NWELL, well_left, supply_tap - WELL_EDGE,
+             supply_well_right, source_top + WELL_EDGE)
+
+    # device terminals to their tracks
+    for name, *nets in FAMP_SINKS:
+        terminals = placed_sinks[name]
+        for side, net in zip(("left", "gate", "right"), nets):
+            box = terminals[side]
+            if net == "vss":
+                top.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
+            else:
+                wiring.terminal("a", net, box, True)
+
+    for name, terminals in placed_pair.items():
+        if name.startswith("dummy"):
+            box = terminals["left"] + terminals["right"] + terminals["gate"]
+            top.rect(MET1, box.left, box.bottom, box.right, box.top)
+            wiring.terminal("a", "tail", box, False)
+            continue
+        source, gate, drain = FAMP_PAIR_NETS[name[0]]
+        wiring.terminal("a", source, terminals["left"], False)
+        wiring.terminal("a", drain, terminals["right"], False)
+        wiring.terminal("b", gate, terminals["gate"], True)
+
+    for name, *nets in FAMP_SOURCES:
+        terminals = placed_sources[name]
+        wiring.terminal("b", nets[0], terminals["left"], False)
+        wiring.terminal("c", nets[1], terminals["gate"], True)
+        wiring.terminal("b", nets[2], terminals["right"], False)
+
+    for index, (net, regions) in enumerate(jumpers.items()):
+        wiring.jumper(net, channel + index * TRACK_PITCH + STRAP_WIDTH / 2, regions)
+
+    # zero resistor beside the supply well, from out to z
+    head = RES_SLOT_GAP + RES_SLOT + LI_LICON
+    res_left = supply_well_right + PART_GAP + head
+    res_y = snap(source_bottom + FAMP_TAIL_W / 2)
+    out_head, z_head = resistor(top, res_left, res_y, FAMP_ZERO_L)
+    wiring.terminal("b", "out", out_head, False)
+
+    # Miller capacitor, top plate xb reached from above, bottom plate z from the left
+    side = FAMP_MILLER_SIDE
+    cap_left = pair_well_right + PART_GAP + MIM_MET3
+    island = db.DPoint(cap_left + CAP_REACH, wiring.levels["c", "xb"])
+    cap_top = island.y - VIA_PAD / 2 - ISLAND_GAP - MIM_MET3
+    plate = mim(top, cap_left, cap_top - side, side, side)
+    top.rect(MET4, island.x - VIA_PAD / 2, plate.top, island.x + VIA_PAD / 2,
+             island.y + VIA_PAD / 2)
+    via3(top, island.x, island.y)
+    via2(top, island.x, island.y)
+    wiring.reached("c", "xb", island.x)
+
+    tab = cap_left - MIM_MET3 - CAP_REACH
+    top.rect(MET3, tab - VIA_PAD / 2, res_y - VIA_PAD / 2, cap_left, res_y + VIA_PAD / 2)
+    via2(top, tab, res_y)
+    via1(top, z_head.center().x, res_y)
+    track(top, res_y, z_head.center().x, tab)
+
+    wiring.draw(FAMP_PORTS)
+
+    ring = db.DBox(0, 0, plate.right + MIM_MET3 + RING_GAP + TAP_WIDTH, ring_top + TAP_WIDTH)
+    guard_ring(top, ring)
+    port(top, "vss", MET1_TEXT, ring.center().x, TAP_WIDTH / 2)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# bunip_rect_iamp
+# ----------------------------------------------------------------------------
+
+# NMOS row: the input pair A B B A between dummies, mirror pair side by side.
+IAMP_LOWER = [
+    ("o",  "vss",  "yb",  "out"),
+    ("mt", "vss",  "nb",  "tail"),
+    ("dummy_left",),
+    ("a1", "tail", "inn", "fa"),
+    ("b1", "tail", "inp", "fb"),
+    ("b2", "tail", "inp", "fb"),
+    ("a2", "tail", "inn", "fa"),
+    ("dummy_right",),
+    ("ba", "vss",  "ya",  "ya"),
+    ("bb", "vss",  "ya",  "yb"),
+]
+
+# PMOS rows: each fold source is four fingers in one row, A B B A twice, so
+# that both stacks share one centroid. The lower halves of the stacks and
+# both cascodes sit in the lower row, which is turned upside down to reach
+# the tracks below it, so that the fold nodes stay off the upper tracks. One
+# finger of 28 um left the middle of its diffusion over 15 um from either
+# tap (LU.3).
+IAMP_FOLD_NETS = {
+    "sa1": ("vdd", "pb", "ma"),
+    "sa2": ("ma",  "pb", "fa"),
+    "sb1": ("vdd", "pb", "mb"),
+    "sb2": ("mb",  "pb", "fb"),
+}
+IAMP_OUT_SOURCE = [("os", "vdd", "po", "out")] * 2
+IAMP_MIDDLE = IAMP_OUT_SOURCE + [("ca", "fa", "pc", "ya")] \
+    + [(name, *IAMP_FOLD_NETS[name]) for name in ["sa2", "sb2", "sb2", "sa2"] * 2] \
+    + [("cb", "yb", "pc", "fb")]
+IAMP_UPPER = IAMP_OUT_SOURCE \
+    + [(name, *IAMP_FOLD_NETS[name]) for name in ["sa1", "sb1", "sb1", "sa1"] * 2]
+
+IAMP_PORTS = ("vdd", "vss", "inp", "inn", "out", "pb", "po", "nb", "pc")
+
+
+def pmos_turned(canvas, trans, w, l):
+    """PMOS finger hanging down from trans, gate contact below."""
+    return pmos(canvas, trans * db.DTrans(db.DTrans.M0), w, l)
+
+
+def draw_iamp(layout):
+    cell = layout.create_cell("bunip_rect_iamp")
+    top = Canvas(cell)
+    wiring = Wiring(top)
+
+    sizes = {"o": (IAMP_OUT_W, IAMP_OUT_L), "mt": (IAMP_TAIL_W, IAMP_TAIL_L),
+             "ba": (IAMP_MIRROR_W, IAMP_MIRROR_L), "bb": (IAMP_MIRROR_W, IAMP_MIRROR_L),
+             "os": (IAMP_OUT_SOURCE_W, IAMP_OUT_SOURCE_L),
+             "ca": (IAMP_CASCODE_W, IAMP_CASCODE_L), "cb": (IAMP_CASCODE_W, IAMP_CASCODE_L)}
+    lower = [(str(index), *sizes.get(spec[0], (IAMP_PAIR_W, IAMP_PAIR_L)))
+             for index, spec in enumerate(IAMP_LOWER)]
+    middle, upper = [[(str(index), *sizes.get(spec[0], (IAMP_FOLD_W, IAMP_FOLD_L)))
+                      for index, spec in enumerate(rows)]
+                     for rows in (IAMP_MIDDLE, IAMP_UPPER)]
+
+    # vertical order, bottom up: ring, NMOS row, tracks, supply well with
+    # two PMOS rows between three taps, tracks, ring
+    jumpers = ["vdd", "po", "out", "ma", "mb", "pb"]
+    channel = TAP_WIDTH + RING_GAP
+    well_left = channel + len(jumpers) * TRACK_PITCH + ROW_GAP
+    left = well_left + WELL_EDGE + ROW_GAP
+
+    lower_bottom = TAP_WIDTH + RING_GAP + ENDCAP
+    y = lower_bottom + max(finger_top(w) for _, w, _ in lower) + ROW_GAP
+    # nets of the NMOS row lowest, of the PMOS row highest, so that only
+    # straps of shared nets can meet
+    y = wiring.region("a", ["nb", "inn", "inp", "tail", "yb", "fa", "fb", "ya", "out",
+                            "ma", "mb", "vdd", "pb", "pc", "po"], y)
+    taps = [y + ROW_GAP]
+    middle_top = taps[0] + TAP_WIDTH + ROW_GAP + max(finger_top(w) for _, w, _ in middle)
+    taps.append(middle_top + ENDCAP + ROW_GAP)
+    upper_bottom = taps[1] + TAP_WIDTH + ROW_GAP + ENDCAP
+    taps.append(upper_bottom + max(finger_top(w) for _, w, _ in upper) + ROW_GAP)
+    y = wiring.region("c", ["vdd", "po", "out", "ma", "mb", "pb"],
+                      taps[2] + TAP_WIDTH + ROW_GAP)
+    ring_top = y + RING_GAP
+
+    # devices
+    placed_lower, lower_right = fet_row(top, lower, left, lower_bottom, nmos)
+    placed_middle, middle_right = fet_row(top, middle, left, middle_top, pmos_turned)
+    placed_upper, upper_right = fet_row(top, upper, left, upper_bottom, pmos)
+    fold_top = max(middle_right, upper_right)
+    top.rect(LVTN, left - LVT_ENCLOSURE, middle_top - IAMP_FOLD_W - LVT_ENCLOSURE,
+             fold_top + LVT_ENCLOSURE, middle_top + LVT_ENCLOSURE)
+    top.rect(LVTN, left - LVT_ENCLOSURE, upper_bottom - LVT_ENCLOSURE,
+             fold_top + LVT_ENCLOSURE, upper_bottom + IAMP_FOLD_W + LVT_ENCLOSURE)
+
+    # supply well; the middle tap is tied past the end of the lower PMOS row
+    well_right = fold_top + TAP_OVERHANG + WELL_EDGE
+    for tap, region, upward in ((taps[0], "a", False), (taps[1], "a", False),
+                                (taps[2], "c", True)):
+        tap_strip(top, well_left + WELL_EDGE, tap, fold_top + TAP_OVERHANG,
+                  implant=NSDM)
+        tie(wiring, region, "vdd", fold_top + TIE_OFFSET, tap, upward)
+    top.rect(NWELL, well_left, taps[0] - WELL_EDGE,
+             well_right, taps[2] + TAP_WIDTH + WELL_EDGE)
+
+    # device terminals to their tracks
+    for index, (name, *nets) in enumerate(IAMP_LOWER):
+        terminals = placed_lower[str(index)]
+        if name.startswith("dummy"):
+            box = terminals["left"] + terminals["right"] + terminals["gate"]
+            top.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
+            continue
+        for side, net in zip(("left", "gate", "right"), nets):
+            box = terminals[side]
+            if net == "vss":
+                top.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
+            else:
+                wiring.terminal("a", net, box, True)
+
+    for rows, placed, region, upward in ((IAMP_MIDDLE, placed_middle, "a", False),
+                                         (IAMP_UPPER, placed_upper, "c", True)):
+        for index, (name, *nets) in enumerate(rows):
+            terminals = placed[str(index)]
+            for side, net in zip(("left", "gate", "right"), nets):
+                wiring.terminal(region, net, terminals[side], upward)
+
+    for index, net in enumerate(jumpers):
+        wiring.jumper(net, channel + index * TRACK_PITCH + STRAP_WIDTH / 2, ("a", "c"))
+
+    # zero resistor right of the NMOS row, from out to z
+    head = RES_SLOT_GAP + RES_SLOT + LI_LICON
+    side = IAMP_MILLER_SIDE
+    column = max(lower_right, well_right) + PART_GAP
+    res_left = column + PART_GAP + head
+    z_head, out_head = serpentine(top, res_left, lower_bottom + RPM_WIDTH / 2,
+                                  IAMP_ZERO_L, IAMP_ZERO_STRIPS)
+    wiring.terminal("a", "out", out_head, True)
+
+    # Miller capacitor above it, top plate yb reached from the tracks below,
+    # bottom plate z by a metal 3 drop to the first strip
+    cap_left = column + MIM_MET3
+    island = db.DPoint(cap_left + side - CAP_REACH, wiring.levels["a", "yb"])
+    cap_bottom = island.y + VIA_PAD / 2 + ISLAND_GAP + MIM_MET3
+    plate = mim(top, cap_left, cap_bottom, side, side)
+    ring_top = max(ring_top, plate.top + MIM_MET3 + RING_GAP)
+    top.rect(MET4, island.x - VIA_PAD / 2, island.y - VIA_PAD / 2,
+             island.x + VIA_PAD / 2, plate.bottom)
+    via3(top, island.x, island.y)
+    via2(top, island.x, island.y)
+    wiring.reached("a", "yb", island.x)
+
+    drop = db.DPoint(cap_left + CAP_REACH, z_head.center().y)
+    via1(top, z_head.center().x, drop.y)
+    track(top, drop.y, drop.x, z_head.center().x)
+    via2(top, drop.x, drop.y)
+    top.rect(MET3, drop.x - VIA_PAD / 2, drop.y, drop.x + VIA_PAD / 2, plate.bottom)
+
+    wiring.draw(IAMP_PORTS)
+
+    ring = db.DBox(0, 0, max(plate.right + MIM_MET3, res_left + IAMP_ZERO_L + head)
+                   + RING_GAP + TAP_WIDTH, ring_top + TAP_WIDTH)
+    guard_ring(top, ring)
+    port(top, "vss", MET1_TEXT, ring.center().x, TAP_WIDTH / 2)
+    return cell
+
+# ----------------------------------------------------------------------------
+# bunip_rect_cmp
+# ----------------------------------------------------------------------------
+
+# Fingers as (name, left, gate, right). Every row takes its diffusions
+# down and its gates up, because a strap from a 0.5 um gate and one from
+# the diffusion beside it would touch.
+CMP_LOWER = [
+    ("mt",   "vss",  "nb",  "tail"),
+    ("na",   "tail", "inp", "xa"),
+    ("nb",   "tail", "inn", "xb"),
+    ("ma",   "vss",  "ya",  "ya"),
+    ("mb",   "vss",  "ya",  "y"),
+    ("i1n",  "vss",  "y",   "p"),
+    ("i2n",  "vss",  "p",   "pb"),
+    ("gpn1", "vss",  "pb",  "gp"),
+    ("gpn2", "vss",  "gn",  "gp"),
+    ("gnn1", "vss",  "p",   "gn"),
+    ("gnn2", "vss",  "gp",  "gn"),
+]
+
+CMP_UPPER = [
+    ("ka",   "vdd",  "xb",  "xa"),
+    ("la",   "vdd",  "xa",  "xa"),
+    ("lb",   "vdd",  "xb",  "xb"),
+    ("kb",   "vdd",  "xa",  "xb"),
+    ("oa",   "vdd",  "xa",  "ya"),
+    ("ob",   "vdd",  "xb",  "y"),
+    ("i1p",  "vdd",  "y",   "p"),
+    ("i2p",  "vdd",  "p",   "pb"),
+    ("gpp1", "vdd",  "pb",  "qp"),
+    ("gpp2", "qp",   "gn",  "gp"),
+    ("gnp1", "vdd",  "p",   "qn"),
+    ("gnp2", "qn",   "gp",  "gn"),
+]
+
+CMP_SIZES = {
+    "mt": (CMP_TAIL_W, CMP_TAIL_L),
+    "na": (CMP_PAIR_W, CMP_PAIR_L), "nb": (CMP_PAIR_W, CMP_PAIR_L),
+    "ma": (CMP_MIRROR_W, CMP_MIRROR_L), "mb": (CMP_MIRROR_W, CMP_MIRROR_L),
+    "i1n": (CMP_SLOW_N_W, CMP_SLOW_L), "i1p": (CMP_SLOW_P_W, CMP_SLOW_L),
+    "i2n": (CMP_LOGIC_N_W, CMP_LOGIC_L), "i2p": (CMP_LOGIC_P_W, CMP_LOGIC_L),
+    "la": (CMP_LOAD_W, CMP_LOAD_L), "lb": (CMP_LOAD_W, CMP_LOAD_L),
+    "oa": (CMP_LOAD_W, CMP_LOAD_L), "ob": (CMP_LOAD_W, CMP_LOAD_L),
+    "ka": (CMP_CROSS_W, CMP_CROSS_L), "kb": (CMP_CROSS_W, CMP_CROSS_L),
+}
+
+CMP_PORTS = ("vdd", "vss", "inp", "inn", "gp", "gn", "nb")
+
+
+def cmp_size(name):
+    if name in CMP_SIZES:
+        return CMP_SIZES[name]
+    if name.endswith(("n1", "n2")):
+        return CMP_LOGIC_N_W, CMP_LOGIC_L
+    return CMP_GATE_P_W, CMP_LOGIC_L
+
+
+def draw_cmp(layout):
+    cell = layout.create_cell("bunip_rect_cmp")
+    top = Canvas(cell)
+    wiring = Wiring(top)
+
+    lower = [(name, *cmp_size(name)) for name, *_ in CMP_LOWER]
+    upper = [(name, *cmp_size(name)) for name, *_ in CMP_UPPER]
+
+    # vertical order, bottom up: ring, tracks, substrate tap, NMOS row,
+    # tracks, supply well, tracks, ring
+    jumpers = {"xa": "abc", "xb": "abc", "ya": "ab", "y": "abc",
+               "p": "abc", "pb": "abc", "gp": "abc", "gn": "abc"}
+    channel = TAP_WIDTH + RING_GAP
+    well_left = channel + len(jumpers) * TRACK_PITCH + ROW_GAP
+    left = well_left + WELL_EDGE + ROW_GAP
+
+    y = wiring.region("a", ["tail", "xa", "xb", "ya", "y", "p", "pb", "gp", "gn"],
+                      TAP_WIDTH + RING_GAP)
+    substrate_tap = y + ROW_GAP
+    lower_bottom = substrate_tap + TAP_WIDTH + ROW_GAP + ENDCAP
+    y = lower_bottom + max(finger_top(w) for _, w, _ in lower) + ROW_GAP
+    # gate nets of the NMOS row lowest, diffusion nets of the PMOS row
+    # highest, so that only straps of shared nets can meet
+    y = wiring.region("b", ["nb", "inp", "inn", "ya", "y", "p", "pb", "gn", "gp",
+                            "vdd", "xa", "xb", "qp", "qn"], y)
+    supply_tap = y + ROW_GAP
+    upper_bottom = supply_tap + TAP_WIDTH + ROW_GAP + ENDCAP
+    upper_top = upper_bottom + max(finger_top(w) for _, w, _ in upper)
+    y = wiring.region("c", ["xa", "xb", "y", "p", "pb", "gn", "gp"], upper_top + ROW_GAP)
+    ring_top = y + RING_GAP
+
+    placed_lower, lower_right = fet_row(top, lower, left, lower_bottom, nmos)
+    placed_upper, upper_right = fet_row(top, upper, left, upper_bottom, pmos)
+    top.rect(LVTN, left - LVT_ENCLOSURE, upper_bottom - LVT_ENCLOSURE,
+             upper_right + LVT_ENCLOSURE,
+             upper_bottom + max(w for _, w, _ in upper) + LVT_ENCLOSURE)
+
+    # substrate tap under the NMOS row, tied to the ring at its right end
+    right = max(lower_right, upper_right)
+    tap_strip(top, left - ROW_GAP, substrate_tap, right + TAP_OVERHANG)
+    x = right + TIE_OFFSET
+    y = snap(substrate_tap + (TAP_WIDTH - CONTACT) / 2)
+    top.rect(MCON, x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
+    top.rect(MET1, x - STRAP_WIDTH / 2, TAP_WIDTH / 2, x + STRAP_WIDTH / 2,
+             substrate_tap + TAP_WIDTH)
+
+    # supply well
+    well_right = upper_right + TAP_OVERHANG + WELL_EDGE
+    tap_strip(top, well_left + WELL_EDGE, supply_tap, upper_right + TAP_OVERHANG,
+              implant=NSDM)
+    tie(wiring, "b", "vdd", upper_right + TIE_OFFSET, supply_tap, False)
+    top.rect(NWELL, well_left, supply_tap - WELL_EDGE,
+             well_right, upper_top + WELL_EDGE)
+
+    # device terminals to their tracks
+    for rows, placed, below, above in ((CMP_LOWER, placed_lower, "a", "b"),
+                                       (CMP_UPPER, placed_upper, "b", "c")):
+        for name, *nets in rows:
+            terminals = placed[name]
+            for side, net in zip(("left", "gate", "right"), nets):
+                box = terminals[side]
+                if net == "vss":
+                    top.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.bottom)
+                elif side == "gate":
+                    wiring.terminal(above, net, box, True)
+                else:
+                    wiring.terminal(below, net, box, False)
+
+    for index, (net, regions) in enumerate(jumpers.items()):
+        wiring.jumper(net, channel + index * TRACK_PITCH + STRAP_WIDTH / 2, tuple(regions))
+
+    wiring.draw(CMP_PORTS)
+
+    ring = db.DBox(0, 0, right + TAP_OVERHANG + WELL_EDGE + RING_GAP + TAP_WIDTH,
+                   ring_top + TAP_WIDTH)
+    guard_ring(top, ring)
+    port(top, "vss", MET1_TEXT, ring.center().x, TAP_WIDTH / 2)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# bunip_rect_res
+# ----------------------------------------------------------------------------
+
+# R_in (i) and R_f (f) strips bottom up, A B B A, so that both resistors
+# share one centroid. Each chain starts on the left head of its first
+# strip and turns at alternate ends.
+RES_ORDER = "iffiiffiiffiiffi"
+
+BIAS_LOWER = [
+    ("nbd1", "VSS", "NB", "NB"),
+    ("nbd2", "VSS", "NB", "NB"),
+    ("ncd",  "VSS", "NC", "NC"),
+    ("npc",  "VSS", "NB", "PC"),
+    ("npo",  "VSS", "NB", "PO"),
+]
+
+# IBRECT mirror in units, the reference split about the middle
+BIAS_MIRROR = ["pref"] * 4 + ["pnb"] * 2 + ["pnc"] + ["pnb"] * 2 + ["pref"] * 4
+BIAS_UPPER_NETS = {
+    "pref": ("VDD", "IBRECT", "IBRECT"),
+    "pnb":  ("VDD", "IBRECT", "NB"),
+    "pnc":  ("VDD", "IBRECT", "NC"),
+    "pcd":  ("VDD", "PC",     "PC"),
+    "pod":  ("VDD", "PO",     "PO"),
+}
+BIAS_UPPER = [(name, *BIAS_UPPER_NETS[name]) for name in BIAS_MIRROR + ["pcd", "pod"]]
+
+BIAS_SIZES = {
+    "nbd1": (BIAS_SINK_W, BIAS_SINK_L), "nbd2": (BIAS_SINK_W, BIAS_SINK_L),
+    "ncd": (BIAS_NC_W, BIAS_NC_L),
+    "npc": (BIAS_SOURCE_W, BIAS_SOURCE_L), "npo": (BIAS_SOURCE_W, BIAS_SOURCE_L),
+    "pref": (BIAS_UNIT_W, BIAS_UNIT_L), "pnb": (BIAS_UNIT_W, BIAS_UNIT_L),
+    "pnc": (BIAS_UNIT_W, BIAS_UNIT_L),
+    "pcd": (BIAS_PC_W, BIAS_PC_L), "pod": (BIAS_PO_W, BIAS_PO_L),
+}
+
+RES_PORTS = ("VDD", "VSS", "IBRECT", "NB", "NC", "PC", "PO", "LC", "SUM", "INV")
+
+
+def resistor_pair(canvas, left, bottom):
+    """Both eight-strip resistors; returns each chain's free heads and the left lane."""
+    strips = [resistor(canvas, left, bottom + index * RES_PITCH, RES_SEGMENT_L)
+              for index in range(len(RES_ORDER))]
+    lanes = {"left": strips[0][0].left + LANE_INSET, "right": strips[0][1].left + LANE_INSET}
+    inverse = canvas.trans.inverted()
+    ends = {}
+    for chain in "if":
+        order = [index for index, name in enumerate(RES_ORDER) if name == chain]
+        for step, (lower, upper) in enumerate(zip(order, order[1:])):
+            side = 1 if step % 2 == 0 else 0
+            first, second = strips[lower][side], strips[upper][side]
+            if upper - lower == 1:
+                box = inverse * (first + second)
+                canvas.rect(MET1, box.left, box.bottom, box.right, box.top)
+            else:
+                x = lanes["right" if side else "left"]
+                via1(canvas, x, first.center().y)
+                via1(canvas, x, second.center().y)
+                track_column(canvas, x, first.center().y, second.center().y)
+        ends[chain] = (strips[order[0]][0], strips[order[-1]][0])
+    return ends, lanes["left"]
+
+
+def draw_res(layout):
+    cell = layout.create_cell("bunip_rect_res")
+    top = Canvas(cell)
+    wiring = Wiring(top)
+    head = RES_SLOT_GAP + RES_SLOT + LI_LICON
+
+    # capacitors bottom left, LC and INV plates on metal 3, SUM on metal 4
+    side = RES_CAP_SIDE
+    res_left = TAP_WIDTH + RING_GAP + head
+    cap_bottom = TAP_WIDTH + RING_GAP + MIM_MET3
+    cap_in = mim(top, res_left + CAP_REACH + MIM_MET3, cap_bottom, side, side)
+    cap_f = mim(top, cap_in.right + 2 * MIM_MET3 + PART_GAP, cap_bottom, side, side)
+    middle = cap_in.center().y
+    top.rect(MET4, cap_in.right, middle - 2 * CAP_REACH, cap_f.left, middle + 2 * CAP_REACH)
+
+    # local bias right of the capacitors
+    lower = [(name, *BIAS_SIZES[name]) for name, *_ in BIAS_LOWER]
+    upper = [(str(index), *BIAS_SIZES[name]) for index, (name, *_) in enumerate(BIAS_UPPER)]
+    channel = cap_f.right + MIM_MET3 + PART_GAP
+    well_left = channel + 3 * TRACK_PITCH + ROW_GAP
+    left = well_left + WELL_EDGE + ROW_GAP
+
+    lower_bottom = TAP_WIDTH + RING_GAP + ENDCAP
+    y = lower_bottom + max(finger_top(w) for _, w, _ in lower) + ROW_GAP
+    # shared nets lowest, those of the PMOS row alone highest
+    y = wiring.region("b", ["NB", "NC", "PC", "PO", "IBRECT", "VDD"], y)
+    supply_tap = y + ROW_GAP
+    upper_bottom = supply_tap + TAP_WIDTH + ROW_GAP + ENDCAP
+    upper_top = upper_bottom + max(finger_top(w) for _, w, _ in upper)
+    y = wiring.region("c", ["IBRECT", "PC", "PO"], upper_top + ROW_GAP)
+    bias_top = y
+
+    placed_lower, lower_right = fet_row(top, lower, left, lower_bottom, nmos)
+    placed_upper, upper_right = fet_row(top, upper, left, upper_bottom, pmos)
+    top.rect(LVTN, left - LVT_ENCLOSURE, upper_bottom - LVT_ENCLOSURE,
+             upper_right + LVT_ENCLOSURE,
+             upper_bottom + max(w for _, w, _ in upper) + LVT_ENCLOSURE)
+
+    well_right = upper_right + TAP_OVERHANG + WELL_EDGE
+    tap_strip(top, well_left + WELL_EDGE, supply_tap, upper_right + TAP_OVERHANG,
+              implant=NSDM)
+    tie(wiring, "b", "VDD", upper_right + TIE_OFFSET, supply_tap, False)
+    top.rect(NWELL, well_left, supply_tap - WELL_EDGE,
+             well_right, upper_top + WELL_EDGE)
+
+    for name, *nets in BIAS_LOWER:
+        terminals = placed_lower[name]
+        for side_name, net in zip(("left", "gate", "right"), nets):
+            box = terminals[side_name]
+            if net == "VSS":
+                top.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
+            else:
+                wiring.terminal("b", net, box, True)
+    for index, (name, *nets) in enumerate(BIAS_UPPER):
+        terminals = placed_upper[str(index)]
+        wiring.terminal("b", nets[0], terminals["left"], False)
+        wiring.terminal("c", nets[1], terminals["gate"], True)
+        wiring.terminal("b", nets[2], terminals["right"], False)
+    for index, net in enumerate(("IBRECT", "PC", "PO")):
+        wiring.jumper(net, channel + index * TRACK_PITCH + STRAP_WIDTH / 2, ("b", "c"))
+
+    # resistors above both, their ends taken down in metal 2 columns
+    island_y = cap_in.top + MIM_MET3 + ISLAND_GAP + VIA_PAD / 2
+    inv_y = island_y + TRACK_PITCH
+    strip_bottom = max(inv_y + TRACK_WIDTH / 2 + ROW_GAP + RPM_WIDTH / 2,
+                       bias_top + ROW_GAP + RPM_WIDTH / 2)
+    ends, chain_lane = resistor_pair(top, res_left, strip_bottom)
+    lanes = {name: chain_lane + (index + 1) * LANE_PITCH
+             for index, name in enumerate(("LC", "SUM", "INV"))}
+
+    lc_head, sum_head = ends["i"]
+    sum_start, inv_head = ends["f"]
+    x = lanes["LC"]
+    lc_y = cap_in.top - 2 * CAP_REACH
+    via1(top, x, lc_head.center().y)
+    track_column(top, x, lc_head.center().y, lc_y)
+    via2(top, x, lc_y)
+    top.rect(MET3, x, lc_y - VIA_PAD / 2, cap_in.left, lc_y + VIA_PAD / 2)
+    port(top, "LC", MET2_TEXT, x, lc_y)
+
+    x = lanes["SUM"]
+    for head_box in (sum_head, sum_start):
+        via1(top, x, head_box.center().y)
+    track_column(top, x, sum_head.center().y, island_y)
+    via2(top, x, island_y)
+    via3(top, x, island_y)
+    top.rect(MET4, x - VIA_PAD / 2, cap_in.top - 2 * CAP_REACH, cap_in.left + 2 * CAP_REACH,
+             island_y + VIA_PAD / 2)
+    port(top, "SUM", MET2_TEXT, x, island_y)
+
+    x = lanes["INV"]
+    tab = cap_f.left + 2 * CAP_REACH
+    via1(top, x, inv_head.center().y)
+    track_column(top, x, inv_head.center().y, inv_y)
+    track(top, inv_y, x, tab)
+    via2(top, tab, inv_y)
+    top.rect(MET3, tab - VIA_PAD / 2, cap_f.top, tab + VIA_PAD / 2, inv_y)
+    port(top, "INV", MET2_TEXT, x, inv_y)
+
+    wiring.draw(RES_PORTS)
+
+    strip_top = strip_bottom + (len(RES_ORDER) - 1) * RES_PITCH + RPM_WIDTH / 2
+    ring = db.DBox(0, 0, max(res_left + RES_SEGMENT_L + head + RPM_END, well_right)
+                   + RING_GAP + TAP_WIDTH, strip_top + RING_GAP + TAP_WIDTH)
+    guard_ring(top, ring)
+    port(top, "VSS", MET1_TEXT, ring.center().x, TAP_WIDTH / 2)
+    return cell
+
+
+# ----------------------------------------------------------------------------
 # Leaves
 # ----------------------------------------------------------------------------
 
 LEAVES = {
     "bunip_rect_core": draw_core,
+    "bunip_rect_famp": draw_famp,
+    "bunip_rect_iamp": draw_iamp,
+    "bunip_rect_cmp": draw_cmp,
+    "bunip_rect_res": draw_res,
 }
 
 

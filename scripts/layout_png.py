@@ -11,8 +11,8 @@ WIDTH = 1200
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# drawn layers only, so implants and cuts do not hide the devices
-SHOWN = {(65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (125, 44)}
+# wells, devices, first metals and MIM plates; implants and cuts would hide the devices
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (89, 44), (125, 44)}
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
