@@ -41,19 +41,20 @@ save i(vloop) v(xdut.clk)
 * from rest at Q 3
 * Blanking ends at the 128th clock edge after reset and the output register
 * takes one more, so the 129th edge bounds it at whatever clock this corner
-* runs. A failed measure leaves its sentinel.
+* runs. The run allows a clock down to 26 kHz. A failed measure leaves its
+* sentinel.
 let t_blank = 1
 let i_rest = 0
-tran 0.1u 5.2m 0 0.5u uic
+tran 0.1u 5.6m 0 0.5u uic
 meas tran t_blank when v(xdut.clk)=0.9 rise=129 td=202u
 let rest_on = 0
-if t_blank lt 4.8m
+if t_blank lt 5.2m
   let window_start = t_blank + 0.1m
   let window_end = t_blank + 0.4m
   meas tran i_rest avg i(vloop) from=$&window_start to=$&window_end
   let rest_on = i_rest gt 1.2m
 else
-  echo "damped: blanking did not end by 4.8 ms"
+  echo "damped: blanking did not end by 5.2 ms"
 end
 print t_blank rest_on
 
@@ -61,7 +62,7 @@ print t_blank rest_on
 * The times go into shell variables, because the second run starts a plot
 * that does not hold the first one's vectors.
 let step_on = 0
-if t_blank lt 4.8m
+if t_blank lt 5.2m
   let step_at = t_blank + 0.3m
   let stop_at = step_at + 2m
   let before_start = step_at - 0.25m

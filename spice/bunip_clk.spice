@@ -26,7 +26,7 @@ xmth  vth   disb  vh  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * 8.9 pF with 0.25 uA each way over 0.35 V gives 40 kHz.
 xct   vc    VSS sky130_fd_pr__cap_mim_m3_1 w=66 l=67
 xmpc  pc    IBCLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.25 uA in
-xmps  vc    dis   pc  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmps  vc    dis   pc  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, so it leaks little when hot and fast
 xmns  vc    dis   nc  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnc  nc    nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 0.25 uA out
 
