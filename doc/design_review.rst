@@ -72,12 +72,90 @@ a run that exists in this project.
        configuration of kind models judges the schematic, and nothing would
        fail on a DRC or LVS error of the drawn core.
      - serious
-     - When bunip_rect is drawn it gets its own configuration of kind
-       analog, which runs DRC, LVS and the rect bench on the extracted
-       netlist at all four amplitudes and every corner.
-     - not built yet (listed in signoff/pending)
+     - Every leaf of the rectifier is drawn by layout/bunip_rect.py, and
+       signoff/bunip_rect.toml, of kind analog, runs DRC, LVS and the rect
+       bench on the extracted netlist at all four amplitudes and every
+       corner.
+     - rect_dc_error_extracted; the planted layout fault core_tie_contact,
+       caught by LVS
 
-2. Changes to the plan
+2. Findings on the first landing
+================================
+
+The first landing of the whole channel and the third revision of the plan
+were reviewed in the same way, with a few block runs. The findings that the
+rectifier's layout work covers are listed below, each with the run that now
+covers it. C5, C6, C8, D2 and D3 concern the logic's gate-level run, the
+d_cosim stand-in, the reference monitor and the reset test, which are not
+built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - 30 fixed-seed samples at tt read a trip sigma of 1.62 mV, which bounds
+       the true sigma only under 2.07 mV at 95% confidence.
+     - moderate
+     - ``make mismatch`` runs 100 samples at tt and 30 at ss_cold and
+       records sigma and its chi-square bound in doc/mismatch.rst.
+     - doc/mismatch.rst: at tt 1.458 mV over 100 samples, bound 1.653 mV; at
+       ss_cold 1.524 mV over 30 samples (schematic, make mismatch)
+   * - C2
+     - Blanking ends at 4.0 to 4.3 ms at ss_cold and ff_hot, so the damped
+       bench's step at 4.0 ms fell inside blanking there.
+     - moderate
+     - The bench counts the channel's own clock to the end of blanking and
+       places the rest window and the step after it
+       (doc/notes/25-damped-blanking.rst).
+     - damped_rest_on and damped_step_on at every corner, and the damped
+       bench at the four crossings (doc/crossings.rst)
+   * - C3
+     - The filter's group delay lags the 8 mV/ms ramp, so trip reads about
+       0.4% low and release about 0.35% high against the static ratios.
+     - minor
+     - The bias is stated with the results in the README.
+     - README, section 2
+   * - C4
+     - The ratio rows run at tt alone, so nothing catches a process shift of
+       the trip or release ratio.
+     - minor
+     - Two rows of the project's own hold both ratios to their typical
+       bands at every corner.
+     - trip_ratio_corners and release_ratio_corners
+   * - C7
+     - The clock period depends on supply, and blanking with it.
+     - minor
+     - The crossings measure the clock. At ff, 1.62 V and 105 C with high
+       passives it ran at 20.5 kHz, because the hot charge switch leaked
+       into the timing capacitor (doc/notes/26-clk-switch-leakage.rst). The
+       switch is now 1 um long, and a row of the project's own holds the
+       clock to 25 to 60 kHz.
+     - clock_frequency at every corner, and the clk bench at the four
+       crossings
+   * - D1
+     - Drawing only the matched core leaves most of the rectifier schematic
+       while its row prints as extracted.
+     - serious
+     - All five leaves are drawn, and every bench of the channel simulates
+       them extracted through their layout keys in signoff/bunip.toml.
+     - DRC and LVS of the five leaves in signoff/bunip_rect.toml, and
+       rect_dc_error_extracted
+   * - D4
+     - The repairs, the crossings, the mismatch decision and the layout
+       depend on each other.
+     - serious
+     - The amplitude was centred and the damped bench repaired first, the
+       crossings and mismatch ran on the schematic next, and the layout
+       script takes every size as a parameter.
+     - doc/crossings.rst and doc/mismatch.rst, both from the schematic
+
+3. Changes to the plan
 ======================
 
 The changes below were made while building the channel. Each is a departure

@@ -74,6 +74,13 @@ and parts not yet built are listed in `signoff/pending`.
 | output on after a step to Q 3 (project row) | 1 | 1 | 1 at every corner | damped |
 | model agreement, logic bench, reset test, flow | | not built | | pending |
 
+The trip bench reads trip and release on a ramp of the tank amplitude at
+8 mV/ms, and the filter's group delay of about 105 us lags that ramp by about
+0.84 mV at the comparator. The ramp therefore reads the trip ratio about 0.4%
+low and the release ratio about 0.35% high against their static values, an
+estimate from the filter's group delay and not a run. A run at half the ramp
+rate moved both figures by less than 0.3%.
+
 The core supply current includes the 10 uA of IREF, which the bench feeds from
 VDD, and leaves out the controller, which runs in d_cosim in that bench (its
 sky130_fd_sc_hd cells would add well under 1 uA at 40 kHz, an estimate).
