@@ -346,6 +346,12 @@ def tie(wiring, region, net, x, tap, upward):
     wiring.strap(region, net, x, tap if upward else tap + TAP_WIDTH)
 
 
+def well_tap(wiring, left, bottom, device_right, region, net, upward):
+    """N-tap strip past a PMOS row, tied to its net's track."""
+    tap_strip(wiring.canvas, left, bottom, device_right + TAP_OVERHANG, implant=NSDM)
+    tie(wiring, region, net, device_right + TIE_OFFSET, bottom, upward)
+
+
 def via2(canvas, x, y):
     half, pad = VIA2_SIZE / 2, VIA_PAD / 2
     canvas.rect(VIA2, x - half, y - half, x + half, y + half)
@@ -764,16 +770,12 @@ def draw_famp(layout):
     # wells and their taps
     pair_well_right = pair_right + TAP_OVERHANG + WELL_EDGE
     for tap, upward in ((pair_tap, False), (pair_cover, True)):
-        tap_strip(top, well_left + WELL_EDGE, tap, pair_right + TAP_OVERHANG,
-                  implant=NSDM)
-        tie(wiring, "b" if upward else "a", "tail", pair_right + TIE_OFFSET, tap, upward)
+        well_tap(wiring, well_left + WELL_EDGE, tap, pair_right, "b" if upward else "a", "tail", upward)
     top.rect(NWELL, well_left, pair_tap - WELL_EDGE,
              pair_well_right, pair_cover + TAP_WIDTH + WELL_EDGE)
 
     supply_well_right = sources_right + TAP_OVERHANG + WELL_EDGE
-    tap_strip(top, well_left + WELL_EDGE, supply_tap, sources_right + TAP_OVERHANG,
-              implant=NSDM)
-    tie(wiring, "b", "vdd", sources_right + TIE_OFFSET, supply_tap, False)
+    well_tap(wiring, well_left + WELL_EDGE, supply_tap, sources_right, "b", "vdd", False)
     top.rect(NWELL, well_left, supply_tap - WELL_EDGE,
              supply_well_right, source_top + WELL_EDGE)
 
@@ -936,9 +938,7 @@ def draw_iamp(layout):
     well_right = fold_top + TAP_OVERHANG + WELL_EDGE
     for tap, region, upward in ((taps[0], "a", False), (taps[1], "a", False),
                                 (taps[2], "c", True)):
-        tap_strip(top, well_left + WELL_EDGE, tap, fold_top + TAP_OVERHANG,
-                  implant=NSDM)
-        tie(wiring, region, "vdd", fold_top + TIE_OFFSET, tap, upward)
+        well_tap(wiring, well_left + WELL_EDGE, tap, fold_top, region, "vdd", upward)
     top.rect(NWELL, well_left, taps[0] - WELL_EDGE,
              well_right, taps[2] + TAP_WIDTH + WELL_EDGE)
 
@@ -1108,9 +1108,7 @@ def draw_cmp(layout):
 
     # supply well
     well_right = upper_right + TAP_OVERHANG + WELL_EDGE
-    tap_strip(top, well_left + WELL_EDGE, supply_tap, upper_right + TAP_OVERHANG,
-              implant=NSDM)
-    tie(wiring, "b", "vdd", upper_right + TIE_OFFSET, supply_tap, False)
+    well_tap(wiring, well_left + WELL_EDGE, supply_tap, upper_right, "b", "vdd", False)
     top.rect(NWELL, well_left, supply_tap - WELL_EDGE,
              well_right, upper_top + WELL_EDGE)
 
@@ -1243,9 +1241,7 @@ def draw_res(layout):
              upper_bottom + max(w for _, w, _ in upper) + LVT_ENCLOSURE)
 
     well_right = upper_right + TAP_OVERHANG + WELL_EDGE
-    tap_strip(top, well_left + WELL_EDGE, supply_tap, upper_right + TAP_OVERHANG,
-              implant=NSDM)
-    tie(wiring, "b", "VDD", upper_right + TIE_OFFSET, supply_tap, False)
+    well_tap(wiring, well_left + WELL_EDGE, supply_tap, upper_right, "b", "VDD", False)
     top.rect(NWELL, well_left, supply_tap - WELL_EDGE,
              well_right, upper_top + WELL_EDGE)
 

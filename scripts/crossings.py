@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from records import list_table
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = re.compile(r"(\w+)=(\S+)")
 LIMITS = re.compile(r"\(((?:at least|at most)[^)]*)\)")
@@ -122,15 +124,6 @@ def read_log(path):
 # ----------------------------------------------------------------------------
 # Record
 # ----------------------------------------------------------------------------
-
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(map(str, widths)))
-    lines.append("")
-    for row in [header, *rows]:
-        lines += [f"   {'*' if position == 0 else ' '} - {cell if cell != '' else ' '}" for position, cell in enumerate(row)]
-    return lines + [""]
 
 
 def spec_limits(spec):
