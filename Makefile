@@ -81,8 +81,8 @@ clean:
 RECORD_JOBS   ?= 4
 CROSSINGS_OUT ?= build/crossings
 MISMATCH_OUT  ?= build/mismatch
-MISMATCH_TT   := signoff sim signoff/bunip.toml trip --corner tt --samples 100 --schematic
-MISMATCH_SS   := signoff sim signoff/bunip.toml trip --corner ss_cold --samples 30 --schematic
+MISMATCH_TT   := signoff sim signoff/bunip.toml trip --corner tt --samples 100
+MISMATCH_SS   := signoff sim signoff/bunip.toml trip --corner ss_cold --samples 30
 
 # trip sigma, 100 samples at tt and 30 at ss_cold
 # A failed sample must still reach the record, so signoff's exit status is

@@ -104,8 +104,11 @@ built yet and stand in signoff/pending.
      - moderate
      - ``make mismatch`` runs 100 samples at tt and 30 at ss_cold and
        records sigma and its chi-square bound in doc/mismatch.rst.
-     - doc/mismatch.rst: at tt 1.458 mV over 100 samples, bound 1.653 mV; at
-       ss_cold 1.524 mV over 30 samples (schematic, make mismatch)
+     - make mismatch before the leaves were drawn (with ``--schematic``):
+       1.458 mV over 100 samples at tt, bound 1.653 mV, and 1.524 mV over
+       30 at ss_cold. Again with the five leaves extracted
+       (doc/mismatch.rst): 1.605 mV at tt, bound 1.820 mV, and 1.822 mV at
+       ss_cold. No offset term needed shrinking.
    * - C2
      - Blanking ends at 4.0 to 4.3 ms at ss_cold and ff_hot, so the damped
        bench's step at 4.0 ms fell inside blanking there.
@@ -153,7 +156,8 @@ built yet and stand in signoff/pending.
      - The amplitude was centred and the damped bench repaired first, the
        crossings and mismatch ran on the schematic next, and the layout
        script takes every size as a parameter.
-     - doc/crossings.rst and doc/mismatch.rst, both from the schematic
+     - doc/crossings.rst from the schematic, and doc/mismatch.rst, run on
+       the schematic before the leaves were drawn and again after
 
 3. Changes to the plan
 ======================

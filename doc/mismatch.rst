@@ -8,29 +8,32 @@ their amplifiers and the comparator. The trip bench reads it at the tank as
 trip_mv (mV), and the specification limits its sigma at typical to 2 mV.
 The sign-off row takes 30 fixed-seed samples, whose own spread is large, so
 the longer runs below give the sigma with more samples and its upper bound.
-Every figure here is from the schematic netlists.
 
 1. Runs
 -------
 
 Each sample is one seed of the PDK's mismatch models, set by signoff as
-``.option seed=N`` in the sample's deck. The runs that made the figures are
-listed below.
+``.option seed=N`` in the sample's deck. A run with ``--schematic`` simulates
+every block from its schematic, and one without it takes the rectifier's drawn
+leaves extracted. The runs that made the figures are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 60 10 20
+   :widths: 10 50 14 10 16
 
    * - Corner
      - Command
+     - Netlist
      - Samples
      - Seeds
    * - tt
-     - ``signoff sim signoff/bunip.toml trip --corner tt --samples 100 --schematic``
+     - ``signoff sim signoff/bunip.toml trip --corner tt --samples 100``
+     - rectifier extracted
      - 100
      - 1 to 100
    * - ss_cold
-     - ``signoff sim signoff/bunip.toml trip --corner ss_cold --samples 30 --schematic``
+     - ``signoff sim signoff/bunip.toml trip --corner ss_cold --samples 30``
+     - rectifier extracted
      - 30
      - 1 to 30
 
@@ -55,17 +58,17 @@ distribution with n - 1 degrees of freedom. The results are given below.
    * - tt
      - 100
      - 0
-     - 199.916
-     - 1.458
+     - 200.052
+     - 1.605
      - 77.046
-     - 1.653
+     - 1.820
    * - ss_cold
      - 30
      - 0
-     - 199.768
-     - 1.524
+     - 199.801
+     - 1.822
      - 17.708
-     - 1.950
+     - 2.332
 
 Every sample printed its figure.
 
@@ -79,23 +82,23 @@ The trip amplitude of each sample at tt is listed below as seed: mV.
 
 ::
 
-      1:  197.125      2:  200.326      3:  198.314      4:  200.298      5:  199.129      6:  199.917
-      7:  199.152      8:  203.133      9:  197.949     10:  199.135     11:  200.505     12:  200.528
-     13:  200.910     14:  199.139     15:  198.905     16:  199.116     17:  201.112     18:  197.508
-     19:  200.330     20:  197.902     21:  201.102     22:  198.907     23:  198.741     24:  202.695
-     25:  199.138     26:  200.504     27:  201.684     28:  201.292     29:  201.132     30:  197.929
-     31:  201.914     32:  197.551     33:  198.917     34:  200.315     35:  200.301     36:  200.741
-     37:  199.903     38:  200.119     39:  199.500     40:  199.699     41:  201.700     42:  200.912
-     43:  202.719     44:  203.293     45:  199.317     46:  197.125     47:  200.101     48:  200.707
-     49:  200.127     50:  201.716     51:  198.923     52:  202.341     53:  200.727     54:  197.917
-     55:  199.941     56:  200.316     57:  200.728     58:  198.303     59:  198.533     60:  199.709
-     61:  200.102     62:  200.105     63:  200.909     64:  201.508     65:  198.929     66:  199.544
-     67:  199.123     68:  198.727     69:  197.729     70:  201.506     71:  201.911     72:  197.946
-     73:  201.725     74:  199.520     75:  199.143     76:  200.509     77:  198.131     78:  199.120
-     79:  201.898     80:  198.919     81:  201.308     82:  196.526     83:  200.303     84:  201.510
-     85:  197.711     86:  199.322     87:  197.326     88:  200.326     89:  201.502     90:  201.118
-     91:  199.126     92:  201.298     93:  199.328     94:  199.318     95:  200.908     96:  198.124
-     97:  200.726     98:  201.942     99:  198.727    100:  200.506
+      1:  201.521      2:  197.332      3:  198.350      4:  201.103      5:  200.112      6:  200.110
+      7:  198.713      8:  201.934      9:  198.350     10:  201.913     11:  200.738     12:  198.312
+     13:  201.929     14:  198.531     15:  201.906     16:  200.499     17:  198.314     18:  196.516
+     19:  199.291     20:  200.096     21:  198.532     22:  199.128     23:  199.919     24:  202.703
+     25:  199.135     26:  198.734     27:  204.115     28:  201.120     29:  198.349     30:  197.529
+     31:  197.533     32:  200.927     33:  199.496     34:  200.705     35:  199.503     36:  198.737
+     37:  199.717     38:  200.906     39:  198.749     40:  201.694     41:  199.531     42:  200.509
+     43:  200.512     44:  199.320     45:  198.315     46:  200.120     47:  201.298     48:  197.734
+     49:  201.701     50:  200.728     51:  198.908     52:  198.722     53:  200.920     54:  199.497
+     55:  201.939     56:  200.723     57:  198.314     58:  201.135     59:  199.923     60:  201.138
+     61:  201.519     62:  201.135     63:  196.326     64:  196.504     65:  199.920     66:  201.111
+     67:  201.309     68:  201.542     69:  200.923     70:  200.327     71:  203.111     72:  201.089
+     73:  200.344     74:  201.139     75:  200.714     76:  201.302     77:  202.292     78:  198.696
+     79:  202.336     80:  203.309     81:  199.908     82:  197.128     83:  199.327     84:  200.308
+     85:  202.493     86:  198.713     87:  198.530     88:  201.118     89:  198.925     90:  198.100
+     91:  200.741     92:  200.094     93:  200.739     94:  201.134     95:  199.506     96:  197.541
+     97:  201.925     98:  199.529     99:  202.337    100:  198.333
 
 3.2. ss_cold, 30 samples
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -104,8 +107,8 @@ The trip amplitude of each sample at ss_cold is listed below as seed: mV.
 
 ::
 
-      1:  197.114      2:  200.348      3:  198.299      4:  200.126      5:  199.132      6:  199.937
-      7:  199.321      8:  203.145      9:  197.731     10:  199.128     11:  200.518     12:  200.512
-     13:  200.746     14:  199.134     15:  198.736     16:  199.154     17:  201.125     18:  197.341
-     19:  200.504     20:  197.717     21:  201.298     22:  198.906     23:  198.740     24:  202.741
-     25:  199.140     26:  200.517     27:  201.528     28:  201.329     29:  201.132     30:  197.936
+      1:  201.543      2:  197.155      3:  198.324      4:  201.125      5:  200.309      6:  199.949
+      7:  198.734      8:  201.941      9:  198.517     10:  201.935     11:  200.727     12:  198.326
+     13:  201.924     14:  198.346     15:  201.917     16:  200.337     17:  198.135     18:  196.349
+     19:  199.133     20:  200.321     21:  198.340     22:  199.109     23:  199.937     24:  202.703
+     25:  199.113     26:  198.717     27:  204.085     28:  201.134     29:  198.334     30:  197.498

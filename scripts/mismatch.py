@@ -12,6 +12,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from records import list_table
+
 FIGURE = "trip_mv"
 CONFIDENCE = 0.95
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -213,14 +215,9 @@ def seed_text(run):
     return ", ".join(map(str, seeds))
 
 
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(map(str, widths)))
-    lines.append("")
-    for row in [header, *rows]:
-        lines += [f"   {'*' if position == 0 else ' '} - {cell}" for position, cell in enumerate(row)]
-    return lines + [""]
+
+def netlist_text(run):
+    return "schematic" if "--schematic" in run.command.split() else "rectifier extracted"
 
 
 def record(runs):
@@ -235,18 +232,19 @@ def record(runs):
         f"{FIGURE} (mV), and the specification limits its sigma at typical to 2 mV.",
         "The sign-off row takes 30 fixed-seed samples, whose own spread is large, so",
         "the longer runs below give the sigma with more samples and its upper bound.",
-        "Every figure here is from the schematic netlists.",
         "",
         "1. Runs",
         "-------",
         "",
         "Each sample is one seed of the PDK's mismatch models, set by signoff as",
-        "``.option seed=N`` in the sample's deck. The runs that made the figures are",
-        "listed below.",
+        "``.option seed=N`` in the sample's deck. A run with ``--schematic`` simulates",
+        "every block from its schematic, and one without it takes the rectifier's drawn",
+        "leaves extracted. The runs that made the figures are listed below.",
         "",
     ]
-    lines += list_table(["Corner", "Command", "Samples", "Seeds"],
-                        [[run.corner, f"``{run.command}``", run.count, seed_text(run)] for run in runs], [10, 60, 10, 20])
+    lines += list_table(["Corner", "Command", "Netlist", "Samples", "Seeds"],
+                        [[run.corner, f"``{run.command}``", netlist_text(run), run.count, seed_text(run)]
+                         for run in runs], [10, 50, 14, 10, 16])
 
     lines += [
         "2. Results",

@@ -40,39 +40,81 @@ the gate netlist loses flop states beside the analog blocks in ngspice
 (`doc/notes/22-logic-transistors.rst`). That run stays open in
 `signoff/pending`.
 
-## 2. Results
+## 2. Layout
+
+The rectifier and its replica are drawn by one klayout.db script,
+`layout/bunip_rect.py`, which writes one GDS a leaf under `build/gds/`
+(`make gds`). Every device size is a parameter at the top of the script. The
+five leaves and their drawn areas, as signoff's LVS reports them, are listed
+below.
+
+| leaf | content | area |
+|------|---------|------|
+| bunip_rect_core | six followers in one common-centroid row with dummies, drain switches, eight sink units in one array, one guard ring | 8,923 um2 |
+| bunip_rect_famp | follower amplifier (one layout, used twice), PMOS-lvt pair A B B A A B B A | 18,782 um2 |
+| bunip_rect_iamp | inverting amplifier, NMOS pair A B B A | 14,814 um2 |
+| bunip_rect_cmp  | sign comparator and break-before-make gates | 3,169 um2 |
+| bunip_rect_res  | R_in and R_f as sixteen interleaved res_high_po strips, two MIM capacitors, local bias | 21,149 um2 |
+
+The drawn area is 66,837 um2 in all, before the wiring between leaves, which
+the parent `bunip_rect` still carries as estimated loads. Main and replica
+are mirror-symmetric about the row's centre in the core, so that M3 shares
+its centroid with M1 and M2 and M3r with M1r. The pictures are
+`doc/bunip_rect_core.png` and the other `doc/bunip_rect_*.png` files
+(`make layout-png`).
+
+![bunip_rect_core](doc/bunip_rect_core.png)
+
+## 3. Results
 
 The table below gives the figures of one `make check` run in a clean clone
-(`signoff run signoff/bunip.toml`, verdict SIGNOFF OPEN). Every figure comes
-from the schematic, since no block is drawn yet. The limits are the
+(`signoff run` on `signoff/bunip.toml` and `signoff/bunip_rect.toml`). In
+every bench the rectifier's five leaves are simulated extracted (capacitance
+only) and every other block from its schematic with junction areas and
+estimated wire loads, so the source column reads "rect extracted" where the
+rectifier is in the bench and "schematic" where it is not. The limits are the
 specification's, and ss_cold is ss, 1.62 V, -40 C and ff_hot is ff, 1.98 V,
-105 C. The trip sigma comes from 30 fixed-seed mismatch samples at tt. Rows
-and parts not yet built are listed in `signoff/pending`.
+105 C. Rows and parts not yet built are listed in `signoff/pending`.
 
-| row | limit | tt | tt, ss_cold and ff_hot | bench |
-|-----|-------|----|------------------------|-------|
-| oscillator starts from rest | 1 | 1 | 1 at every corner | osc |
-| undamped tank amplitude, Q 40 | 270 to 330 mV | 317.5 mV | 316.5 to 317.8 mV | osc |
-| output off, on after Q 13, off after Q 40 (tt) | 1 | 1 | tt only | channel |
-| cycles from the Q 13 step to on | 0 to 40 | 9.5 | 9.5 to 10.6 | channel |
-| cycles from the Q 40 step to off | 0 to 40 | 18.3 | 18.3 to 19.4 | channel |
-| rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.14 to 0.31 % | 0.11 to 0.40 % | rect |
-| trip amplitude sigma, 30 samples | at most 2 mV | 1.62 mV | tt only | trip |
-| trip ratio | 0.647 to 0.687 | 0.6686 | tt only | trip |
-| release ratio | 0.776 to 0.824 | 0.7984 | tt only | trip |
-| trip ratio drift (supply, temperature) | -3 to 3 % | -0.12 to 0.02 % | -0.12 to 0.11 % | drift |
-| release ratio drift | -3 to 3 % | -0.06 to -0.01 % | -0.07 to 0.04 % | drift |
-| trip ratio drift, stretch | -1 to 1 % | as above | -0.12 to 0.11 % | drift |
-| loop current, off, OUT 0.5 to 1.5 V | 0.36 to 0.44 mA | 0.403 to 0.405 mA | 0.402 to 0.407 mA | out |
-| loop current, on, OUT 0.5 to 1.5 V | 1.8 to 2.2 mA | 2.016 to 2.023 mA | 2.009 to 2.033 mA | out |
-| core supply current | at most 120 uA | 67.1 uA | tt only | idd |
-| phase margin, inverting amplifier | at least 45 deg | 64.5 deg | 57.6 to 74.5 deg | stab |
-| phase margin, follower | at least 45 deg | 69.7 deg | 53.7 to 88.2 deg | stab |
-| phase margin, replica follower | at least 45 deg | 64.1 deg | 48.3 to 81.4 deg | stab |
-| phase margin, VB buffer with tank | at least 45 deg | 76.0 deg | 72.5 to 81.7 deg | stab |
-| output on from rest at Q 3 (project row) | 1 | 1 | 1 at every corner | damped |
-| output on after a step to Q 3 (project row) | 1 | 1 | 1 at every corner | damped |
-| model agreement, logic bench, reset test, flow | | not built | | pending |
+| row | limit | tt | tt, ss_cold and ff_hot | bench | source |
+|-----|-------|----|------------------------|-------|--------|
+| oscillator starts from rest | 1 | 1 | 1 at every corner | osc | rect extracted |
+| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.7 mV | 299.0 to 299.7 mV | osc | rect extracted |
+| output off, on after Q 13, off after Q 40 (tt) | 1 | 1 | tt only | channel | rect extracted |
+| cycles from the Q 13 step to on | 0 to 40 | 8.6 | 7.5 to 9.6 | channel | rect extracted |
+| cycles from the Q 40 step to off | 0 to 40 | 20.8 | 20.3 to 21.5 | channel | rect extracted |
+| rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.06 to 0.22 % | 0.05 to 0.33 % | rect | rect extracted |
+| rectifier DC error, drawn leaves extracted | -3 to 3 % | 0.06 to 0.22 % | 0.05 to 0.33 % | rect | rect extracted |
+| trip amplitude sigma, 30 samples | at most 2 mV | 1.79 mV | tt only | trip | rect extracted |
+| trip ratio | 0.647 to 0.687 | 0.6687 | tt only | trip | rect extracted |
+| release ratio | 0.776 to 0.824 | 0.7991 | tt only | trip | rect extracted |
+| trip ratio drift (supply, temperature) | -3 to 3 % | -0.03 to 0.10 % | -0.11 to 0.11 % | drift | rect extracted |
+| release ratio drift | -3 to 3 % | -0.07 to -0.01 % | -0.07 to 0.07 % | drift | rect extracted |
+| trip ratio drift, stretch | -1 to 1 % | -0.03 to 0.10 % | -0.11 to 0.11 % | drift | rect extracted |
+| loop current, off, OUT 0.5 to 1.5 V | 0.36 to 0.44 mA | 0.403 to 0.405 mA | 0.402 to 0.407 mA | out | schematic |
+| loop current, on, OUT 0.5 to 1.5 V | 1.8 to 2.2 mA | 2.016 to 2.023 mA | 2.009 to 2.033 mA | out | schematic |
+| core supply current | at most 120 uA | 66.4 uA | tt only | idd | rect extracted |
+| phase margin, inverting amplifier | at least 45 deg | 55.0 deg | 47.8 to 62.2 deg | stab | rect extracted |
+| phase margin, follower | at least 45 deg | 69.1 deg | 53.0 to 87.1 deg | stab | rect extracted |
+| phase margin, replica follower | at least 45 deg | 63.7 deg | 47.7 to 80.3 deg | stab | rect extracted |
+| phase margin, VB buffer with tank | at least 45 deg | 74.4 deg | 70.8 to 80.3 deg | stab | rect extracted |
+| output on from rest at Q 3 (project row) | 1 | 1 | 1 at every corner | damped | rect extracted |
+| output on after a step to Q 3 (project row) | 1 | 1 | 1 at every corner | damped | rect extracted |
+| trip ratio at every corner (project row) | 0.647 to 0.687 | 0.6687 | 0.6685 to 0.6695 | trip | rect extracted |
+| release ratio at every corner (project row) | 0.776 to 0.824 | 0.7991 | 0.7981 to 0.7991 | trip | rect extracted |
+| logic clock (project row) | 25 to 60 kHz | 39.4 kHz | 33.0 to 47.7 kHz | clk | schematic |
+| model agreement, logic bench, reset test, flow | | not built | | pending | |
+
+signoff's own table (`spec/table.md` of the run) calls every one of these
+figures "met on the schematic", because each bench also holds blocks that
+are not drawn. The run decks take the five rectifier leaves from Magic's
+extraction, and no run log redefines a drawn cell. The trip sigma of 30
+samples rose from 1.49 mV on the schematic (the same seeds, `make mismatch`
+before the leaves were drawn) to 1.79 mV with the leaves extracted. The same
+seed need not draw the same mismatch on both netlists, because the drawn
+leaves split several devices into fingers. With the leaves extracted,
+`make mismatch` reads 1.605 mV over 100 samples at tt, whose 95% upper bound
+is 1.820 mV, and 1.822 mV over 30 samples at ss_cold (`doc/mismatch.rst`).
 
 The trip bench reads trip and release on a ramp of the tank amplitude at
 8 mV/ms, and the filter's group delay of about 105 us lags that ramp by about
@@ -85,7 +127,15 @@ The core supply current includes the 10 uA of IREF, which the bench feeds from
 VDD, and leaves out the controller, which runs in d_cosim in that bench (its
 sky130_fd_sc_hd cells would add well under 1 uA at 40 kHz, an estimate).
 
-## 3. Use
+The crossings (ss at -40 C and ff and ss at 105 C, all at 1.62 V, with the
+passives against the transistors) are recorded in `doc/crossings.rst` from the
+schematic, every row met after the clock's charge switch was lengthened. The
+stab bench was also run at the four crossings with the rectifier extracted
+(`signoff sim signoff/crossings/bunip.toml stab --corner ss_cold_rclow,ff_hot_lv_rclow,ff_hot_lv_rchigh,ss_hot_lv_rchigh --samples 0`),
+and its lowest margin was 47.7 deg (replica follower, ff, 1.62 V, 105 C,
+passives low).
+
+## 4. Use
 
 The whole channel runs at typical and prints its switching sequence (times and
 cycle counts of the output edges, and the loop current before and after each
@@ -98,24 +148,37 @@ with
 
     make check
 
-This builds the logic netlist, runs the unit tests of the project's own
-scripts, runs `signoff run` on each configuration and prints
+This builds the logic netlist and the rectifier's GDS, runs the unit tests of
+the project's own scripts, runs `signoff run` on each configuration and prints
 `signoff/pending`. It is the command that CI (`.ci/run`) runs.
 
-## 4. Tools
+The records that are too long for CI are make targets, and each writes its
+document.
+
+| target | runs | writes |
+|--------|------|--------|
+| `make crossings` | each block's shortest bench at the four crossing corners of `signoff/crossings/bunip.toml` | `doc/crossings.rst` |
+| `make mismatch` | the trip bench with 100 samples at tt and 30 at ss_cold | `doc/mismatch.rst` |
+| `make layout-png` | a picture of each drawn leaf from its GDS | `doc/bunip_rect_*.png` |
+
+## 5. Tools
 
 | tool | use |
 |------|-----|
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of bunip_ctrl |
 | Verilator and g++ | bunip_ctrl for d_cosim in the whole-channel benches |
-| Python 3 | logic netlister and stability bench |
+| Python 3 | logic netlister, stability bench and record scripts |
+| KLayout (klayout.db in `$PYTHON_EXE`, `klayout` for pictures) | rectifier layout |
 | GNU make, patch | build |
 | SKY130A PDK at `$PDK_ROOT` | device models and sky130_fd_sc_hd cells |
 | signoff | the project's sign-off |
 
 `signoff run signoff/bunip.toml` runs every bench at the typical, slow-cold
 and fast-hot corners, with 30 fixed-seed mismatch samples for the trip sigma,
-and holds each figure to the specification. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list.
+and holds each figure to the specification. `signoff run
+signoff/bunip_rect.toml` runs DRC (the kit's KLayout deck and Magic), LVS
+(Magic and Netgen) and extraction of the five drawn rectifier leaves, and the
+rect bench on them at every corner and four amplitudes. Each run's last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
