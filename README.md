@@ -68,7 +68,9 @@ its centroid with M1 and M2 and M3r with M1r. The pictures are
 ## 3. Results
 
 The table below gives the figures of one `make check` run in a clean clone
-(`signoff run` on `signoff/bunip.toml` and `signoff/bunip_rect.toml`). In
+(`signoff run` on `signoff/bunip.toml`, verdict SIGNOFF OPEN with only the
+rows of `signoff/pending` open, and on `signoff/bunip_rect.toml`, verdict
+SIGNOFF PASS). In
 every bench the rectifier's five leaves are simulated extracted (capacitance
 only) and every other block from its schematic with junction areas and
 estimated wire loads, so the source column reads "rect extracted" where the
