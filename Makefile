@@ -112,8 +112,10 @@ crossing-runs: $(CROSSING_LOGS)
 
 # Each log starts with its command and ends with signoff's exit status, so
 # that a failed or unfinished run is recorded rather than stopping make.
+CROSSING_SIM = $(strip signoff sim signoff/crossings/bunip.toml $(*F) --corner $(*D) \
+                   --schematic --samples 0 $(CROSSING_AT_$(*F)) -j 1)
+
 $(CROSSINGS_OUT)/%.txt:
 	mkdir -p $(@D)
-	echo "$(strip signoff sim signoff/crossings/bunip.toml $(*F) --corner $(*D) --schematic --samples 0 $(CROSSING_AT_$(*F)) -j 1)" > $@
-	signoff sim signoff/crossings/bunip.toml $(*F) --corner $(*D) --schematic --samples 0 \
-	    $(CROSSING_AT_$(*F)) -j 1 --out $(CROSSINGS_OUT)/$* >> $@ 2>&1; echo "exit status $$?" >> $@
+	echo "$(CROSSING_SIM)" > $@
+	$(CROSSING_SIM) --out $(CROSSINGS_OUT)/$* >> $@ 2>&1; echo "exit status $$?" >> $@
