@@ -164,6 +164,7 @@ RES_NPC       = 0.095
 RES_PSDM      = 0.11
 RPM_WIDTH     = 1.27
 RPM_END       = 0.2
+RES_HEAD      = RES_SLOT_GAP + RES_SLOT + LI_LICON   # body end to strip end
 
 VIA2_SIZE     = 0.2        # via2 and via3
 VIA_PAD       = 0.5        # metal around a via2 or via3, met3 area
@@ -372,8 +373,7 @@ def resistor(canvas, left, y, length):
     Returns the metal 1 boxes of the left and right heads.
     """
     half = RES_WIDTH / 2
-    head = RES_SLOT_GAP + RES_SLOT + LI_LICON
-    start, end = left - head, left + length + head
+    start, end = left - RES_HEAD, left + length + RES_HEAD
     canvas.rect(POLY, start, y - half, end, y + half)
     canvas.rect(POLY_RES, left, y - half, left + length, y + half)
     canvas.rect(NPC, start - RES_NPC, y - half - RES_NPC, end + RES_NPC, y + half + RES_NPC)
@@ -443,6 +443,39 @@ def fet_row(canvas, devices, left, bottom, draw):
         placed[name] = draw(canvas, db.DTrans(origin, bottom), w, l)
         x = origin + l + SOURCE_DRAIN + DEVICE_GAP
     return placed, x - DEVICE_GAP
+
+
+def lvt_cover(canvas, left, bottom, right, top):
+    """lvtn over a row of PMOS fingers whose diffusions span the box."""
+    canvas.rect(LVTN, left - LVT_ENCLOSURE, bottom - LVT_ENCLOSURE,
+                right + LVT_ENCLOSURE, top + LVT_ENCLOSURE)
+
+
+def sink_terminals(wiring, terminals, nets, region, rail):
+    """NMOS finger above the ring: rail diffusions down to it, the rest up to region."""
+    for side, net in zip(("left", "gate", "right"), nets):
+        box = terminals[side]
+        if net == rail:
+            wiring.canvas.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
+        else:
+            wiring.terminal(region, net, box, True)
+
+
+def source_terminals(wiring, terminals, nets, below, above):
+    """PMOS finger between two regions: diffusions down to below, gate up to above."""
+    for side, net in zip(("left", "gate", "right"), nets):
+        gate = side == "gate"
+        wiring.terminal(above if gate else below, net, terminals[side], gate)
+
+
+def plate_island(wiring, island, plate_y, region, net):
+    """Metal 4 from a capacitor's top plate edge to a via stack on a metal 2 track."""
+    low = min(plate_y, island.y - VIA_PAD / 2)
+    high = max(plate_y, island.y + VIA_PAD / 2)
+    wiring.canvas.rect(MET4, island.x - VIA_PAD / 2, low, island.x + VIA_PAD / 2, high)
+    via3(wiring.canvas, island.x, island.y)
+    via2(wiring.canvas, island.x, island.y)
+    wiring.reached(region, net, island.x)
 
 
 class Wiring:
@@ -764,8 +797,7 @@ def draw_famp(layout):
 
     for bottom, right, devices in ((pair_bottom, pair_right, pair),
                                    (source_bottom, sources_right, sources)):
-        top.rect(LVTN, left - LVT_ENCLOSURE, bottom - LVT_ENCLOSURE, right + LVT_ENCLOSURE,
-                 bottom + max(w for _, w, _ in devices) + LVT_ENCLOSURE)
+        lvt_cover(top, left, bottom, right, bottom + max(w for _, w, _ in devices))
 
     # wells and their taps
     pair_well_right = pair_right + TAP_OVERHANG + WELL_EDGE
@@ -781,13 +813,7 @@ def draw_famp(layout):
 
     # device terminals to their tracks
     for name, *nets in FAMP_SINKS:
-        terminals = placed_sinks[name]
-        for side, net in zip(("left", "gate", "right"), nets):
-            box = terminals[side]
-            if net == "vss":
-                top.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
-            else:
-                wiring.terminal("a", net, box, True)
+        sink_terminals(wiring, placed_sinks[name], nets, "a", "vss")
 
     for name, terminals in placed_pair.items():
         if name.startswith("dummy"):
@@ -801,17 +827,13 @@ def draw_famp(layout):
         wiring.terminal("b", gate, terminals["gate"], True)
 
     for name, *nets in FAMP_SOURCES:
-        terminals = placed_sources[name]
-        wiring.terminal("b", nets[0], terminals["left"], False)
-        wiring.terminal("c", nets[1], terminals["gate"], True)
-        wiring.terminal("b", nets[2], terminals["right"], False)
+        source_terminals(wiring, placed_sources[name], nets, "b", "c")
 
     for index, (net, regions) in enumerate(jumpers.items()):
         wiring.jumper(net, channel + index * TRACK_PITCH + STRAP_WIDTH / 2, regions)
 
     # zero resistor beside the supply well, from out to z
-    head = RES_SLOT_GAP + RES_SLOT + LI_LICON
-    res_left = supply_well_right + PART_GAP + head
+    res_left = supply_well_right + PART_GAP + RES_HEAD
     res_y = snap(source_bottom + FAMP_TAIL_W / 2)
     out_head, z_head = resistor(top, res_left, res_y, FAMP_ZERO_L)
     wiring.terminal("b", "out", out_head, False)
@@ -822,11 +844,7 @@ def draw_famp(layout):
     island = db.DPoint(cap_left + CAP_REACH, wiring.levels["c", "xb"])
     cap_top = island.y - VIA_PAD / 2 - ISLAND_GAP - MIM_MET3
     plate = mim(top, cap_left, cap_top - side, side, side)
-    top.rect(MET4, island.x - VIA_PAD / 2, plate.top, island.x + VIA_PAD / 2,
-             island.y + VIA_PAD / 2)
-    via3(top, island.x, island.y)
-    via2(top, island.x, island.y)
-    wiring.reached("c", "xb", island.x)
+    plate_island(wiring, island, plate.top, "c", "xb")
 
     tab = cap_left - MIM_MET3 - CAP_REACH
     top.rect(MET3, tab - VIA_PAD / 2, res_y - VIA_PAD / 2, cap_left, res_y + VIA_PAD / 2)
@@ -929,10 +947,8 @@ def draw_iamp(layout):
     placed_middle, middle_right = fet_row(top, middle, left, middle_top, pmos_turned)
     placed_upper, upper_right = fet_row(top, upper, left, upper_bottom, pmos)
     fold_top = max(middle_right, upper_right)
-    top.rect(LVTN, left - LVT_ENCLOSURE, middle_top - IAMP_FOLD_W - LVT_ENCLOSURE,
-             fold_top + LVT_ENCLOSURE, middle_top + LVT_ENCLOSURE)
-    top.rect(LVTN, left - LVT_ENCLOSURE, upper_bottom - LVT_ENCLOSURE,
-             fold_top + LVT_ENCLOSURE, upper_bottom + IAMP_FOLD_W + LVT_ENCLOSURE)
+    lvt_cover(top, left, middle_top - IAMP_FOLD_W, fold_top, middle_top)
+    lvt_cover(top, left, upper_bottom, fold_top, upper_bottom + IAMP_FOLD_W)
 
     # supply well; the middle tap is tied past the end of the lower PMOS row
     well_right = fold_top + TAP_OVERHANG + WELL_EDGE
@@ -949,12 +965,7 @@ def draw_iamp(layout):
             box = terminals["left"] + terminals["right"] + terminals["gate"]
             top.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
             continue
-        for side, net in zip(("left", "gate", "right"), nets):
-            box = terminals[side]
-            if net == "vss":
-                top.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
-            else:
-                wiring.terminal("a", net, box, True)
+        sink_terminals(wiring, terminals, nets, "a", "vss")
 
     for rows, placed, region, upward in ((IAMP_MIDDLE, placed_middle, "a", False),
                                          (IAMP_UPPER, placed_upper, "c", True)):
@@ -967,10 +978,9 @@ def draw_iamp(layout):
         wiring.jumper(net, channel + index * TRACK_PITCH + STRAP_WIDTH / 2, ("a", "c"))
 
     # zero resistor right of the NMOS row, from out to z
-    head = RES_SLOT_GAP + RES_SLOT + LI_LICON
     side = IAMP_MILLER_SIDE
     column = max(lower_right, well_right) + PART_GAP
-    res_left = column + PART_GAP + head
+    res_left = column + PART_GAP + RES_HEAD
     z_head, out_head = serpentine(top, res_left, lower_bottom + RPM_WIDTH / 2,
                                   IAMP_ZERO_L, IAMP_ZERO_STRIPS)
     wiring.terminal("a", "out", out_head, True)
@@ -982,11 +992,7 @@ def draw_iamp(layout):
     cap_bottom = island.y + VIA_PAD / 2 + ISLAND_GAP + MIM_MET3
     plate = mim(top, cap_left, cap_bottom, side, side)
     ring_top = max(ring_top, plate.top + MIM_MET3 + RING_GAP)
-    top.rect(MET4, island.x - VIA_PAD / 2, island.y - VIA_PAD / 2,
-             island.x + VIA_PAD / 2, plate.bottom)
-    via3(top, island.x, island.y)
-    via2(top, island.x, island.y)
-    wiring.reached("a", "yb", island.x)
+    plate_island(wiring, island, plate.bottom, "a", "yb")
 
     drop = db.DPoint(cap_left + CAP_REACH, z_head.center().y)
     via1(top, z_head.center().x, drop.y)
@@ -996,7 +1002,7 @@ def draw_iamp(layout):
 
     wiring.draw(IAMP_PORTS)
 
-    ring = db.DBox(0, 0, max(plate.right + MIM_MET3, res_left + IAMP_ZERO_L + head)
+    ring = db.DBox(0, 0, max(plate.right + MIM_MET3, res_left + IAMP_ZERO_L + RES_HEAD)
                    + RING_GAP + TAP_WIDTH, ring_top + TAP_WIDTH)
     guard_ring(top, ring)
     port(top, "vss", MET1_TEXT, ring.center().x, TAP_WIDTH / 2)
@@ -1093,9 +1099,7 @@ def draw_cmp(layout):
 
     placed_lower, lower_right = fet_row(top, lower, left, lower_bottom, nmos)
     placed_upper, upper_right = fet_row(top, upper, left, upper_bottom, pmos)
-    top.rect(LVTN, left - LVT_ENCLOSURE, upper_bottom - LVT_ENCLOSURE,
-             upper_right + LVT_ENCLOSURE,
-             upper_bottom + max(w for _, w, _ in upper) + LVT_ENCLOSURE)
+    lvt_cover(top, left, upper_bottom, upper_right, upper_bottom + max(w for _, w, _ in upper))
 
     # substrate tap under the NMOS row, tied to the ring at its right end
     right = max(lower_right, upper_right)
@@ -1206,11 +1210,10 @@ def draw_res(layout):
     cell = layout.create_cell("bunip_rect_res")
     top = Canvas(cell)
     wiring = Wiring(top)
-    head = RES_SLOT_GAP + RES_SLOT + LI_LICON
 
     # capacitors bottom left, LC and INV plates on metal 3, SUM on metal 4
     side = RES_CAP_SIDE
-    res_left = TAP_WIDTH + RING_GAP + head
+    res_left = TAP_WIDTH + RING_GAP + RES_HEAD
     cap_bottom = TAP_WIDTH + RING_GAP + MIM_MET3
     cap_in = mim(top, res_left + CAP_REACH + MIM_MET3, cap_bottom, side, side)
     cap_f = mim(top, cap_in.right + 2 * MIM_MET3 + PART_GAP, cap_bottom, side, side)
@@ -1236,9 +1239,7 @@ def draw_res(layout):
 
     placed_lower, lower_right = fet_row(top, lower, left, lower_bottom, nmos)
     placed_upper, upper_right = fet_row(top, upper, left, upper_bottom, pmos)
-    top.rect(LVTN, left - LVT_ENCLOSURE, upper_bottom - LVT_ENCLOSURE,
-             upper_right + LVT_ENCLOSURE,
-             upper_bottom + max(w for _, w, _ in upper) + LVT_ENCLOSURE)
+    lvt_cover(top, left, upper_bottom, upper_right, upper_bottom + max(w for _, w, _ in upper))
 
     well_right = upper_right + TAP_OVERHANG + WELL_EDGE
     well_tap(wiring, well_left + WELL_EDGE, supply_tap, upper_right, "b", "VDD", False)
@@ -1246,18 +1247,9 @@ def draw_res(layout):
              well_right, upper_top + WELL_EDGE)
 
     for name, *nets in BIAS_LOWER:
-        terminals = placed_lower[name]
-        for side_name, net in zip(("left", "gate", "right"), nets):
-            box = terminals[side_name]
-            if net == "VSS":
-                top.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
-            else:
-                wiring.terminal("b", net, box, True)
+        sink_terminals(wiring, placed_lower[name], nets, "b", "VSS")
     for index, (name, *nets) in enumerate(BIAS_UPPER):
-        terminals = placed_upper[str(index)]
-        wiring.terminal("b", nets[0], terminals["left"], False)
-        wiring.terminal("c", nets[1], terminals["gate"], True)
-        wiring.terminal("b", nets[2], terminals["right"], False)
+        source_terminals(wiring, placed_upper[str(index)], nets, "b", "c")
     for index, net in enumerate(("IBRECT", "PC", "PO")):
         wiring.jumper(net, channel + index * TRACK_PITCH + STRAP_WIDTH / 2, ("b", "c"))
 
@@ -1302,7 +1294,7 @@ def draw_res(layout):
     wiring.draw(RES_PORTS)
 
     strip_top = strip_bottom + (len(RES_ORDER) - 1) * RES_PITCH + RPM_WIDTH / 2
-    ring = db.DBox(0, 0, max(res_left + RES_SEGMENT_L + head + RPM_END, well_right)
+    ring = db.DBox(0, 0, max(res_left + RES_SEGMENT_L + RES_HEAD + RPM_END, well_right)
                    + RING_GAP + TAP_WIDTH, strip_top + RING_GAP + TAP_WIDTH)
     guard_ring(top, ring)
     port(top, "VSS", MET1_TEXT, ring.center().x, TAP_WIDTH / 2)

@@ -57,6 +57,10 @@ class RowResult:
         found = LIMITS.search(self.text)
         return found[1] if found else ""
 
+    @property
+    def missed(self):
+        return self.status.startswith("missed") or self.status == "not measured"
+
 
 @dataclass
 class Run:
@@ -79,7 +83,7 @@ class Run:
             return "failed"
         if not self.figures:
             return "no figure"
-        if any(row.status.startswith("missed") or row.status == "not measured" for row in self.rows):
+        if any(row.missed for row in self.rows):
             return "missed"
         return "met"
 
@@ -206,7 +210,7 @@ def record(runs, corners, specs):
     if problems:
         lines += ["The runs below missed a row, failed or did not finish.", ""]
         for run in problems:
-            missed = [row.name for row in run.rows if row.status.startswith("missed") or row.status == "not measured"]
+            missed = [row.name for row in run.rows if row.missed]
             if run.outcome == "did not finish":
                 words = "the log ends without an exit status"
             else:
