@@ -9,7 +9,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL      := build/ctrl
 GDS       := build/gds
 
-.PHONY: all ctrl gds layout-png test signoff check channel clean
+.PHONY: all ctrl gds layout-png test signoff check channel logic flow clean
 
 all: ctrl
 
@@ -68,6 +68,13 @@ check: test
 # whole channel at typical, switching sequence
 channel: ctrl
 	signoff sim signoff/bunip.toml channel --corner tt
+
+# logic bench and reset test in Icarus, stock flow of the controller
+logic:
+	$(PYTHON) scripts/logic.py --work build/logic
+
+flow:
+	$(PYTHON) scripts/flow.py --work build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,26 @@
+# ============================================================================
+# config.mk                 stock-flow settings for bunip_ctrl
+# ============================================================================
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME        = bunip_ctrl
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/bunip_ctrl.sv
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# slow and fast corners
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+# The core spans two met4 and two met5 straps of the platform's grid, so
+# the power grid reaches every row of this small block.
+export DIE_AREA  = 0 0 70 70
+export CORE_AREA = 5 5 65 65
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/slack.tcl
