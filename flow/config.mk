@@ -12,6 +12,8 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # slow and fast corners
+# The kit has no Liberty at 1.62 or 1.98 V. The slow corner takes 1.60 V,
+# just under the supply range, and the fast corner the kit's fastest view.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -23,4 +25,6 @@ export HOLD_SLACK_MARGIN = 0.1
 # the power grid reaches every row of this small block.
 export DIE_AREA  = 0 0 70 70
 export CORE_AREA = 5 5 65 65
+
+# slack at each corner
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/slack.tcl
