@@ -76,11 +76,12 @@ clean:
 # Records outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: crossings crossing-runs mismatch
+.PHONY: crossings crossing-runs mismatch model-records
 
 RECORD_JOBS   ?= 4
 CROSSINGS_OUT ?= build/crossings
 MISMATCH_OUT  ?= build/mismatch
+MODEL_OUT     ?= build/model
 MISMATCH_TT   := signoff sim signoff/bunip.toml trip --corner tt --samples 100
 MISMATCH_SS   := signoff sim signoff/bunip.toml trip --corner ss_cold --samples 30
 
@@ -119,3 +120,15 @@ $(CROSSINGS_OUT)/%.txt:
 	mkdir -p $(@D)
 	echo "$(CROSSING_SIM)" > $@
 	$(CROSSING_SIM) --out $(CROSSINGS_OUT)/$* >> $@ 2>&1; echo "exit status $$?" >> $@
+
+# model records on the parameters of one model bench run at tt
+# A folder that already holds a run is used again rather than rerun.
+MODEL_TT := signoff sim signoff/bunip.toml model --corner tt -j 1
+
+model-records: $(MODEL_OUT)/tt.txt
+	$(PYTHON) scripts/model_records.py doc/model_records.rst $(MODEL_OUT)/tt/spec/model/tt "$(MODEL_TT)"
+
+$(MODEL_OUT)/tt.txt:
+	mkdir -p $(MODEL_OUT)
+	$(MODEL_TT) --out $(MODEL_OUT)/tt > $@.part 2>&1
+	mv $@.part $@
