@@ -82,9 +82,11 @@ module bunip_model #(
         real rp_eff, amp_steady, tau;
 
         // tank envelope
+        // The envelope holds while the tank inputs are not yet set, so that
+        // a zero resistance at time 0 cannot leave it at NaN for good.
         if (amp_force_v >= 0.0) begin
             amp_v = amp_force_v;
-        end else begin
+        end else if (rp_ohm > 0.0 && rp_chip_ohm > 0.0 && c_tank_f > 0.0) begin
             rp_eff     = rp_ohm * rp_chip_ohm / (rp_ohm + rp_chip_ohm);
             amp_steady = g_osc * (2.0 / PI) * i_osc_a * rp_eff;
             tau        = 2.0 * rp_eff * c_tank_f;
