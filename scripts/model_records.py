@@ -80,7 +80,10 @@ def document(parameters, run, edges, levels):
         simulated for these records. The model's parameters come from one block
         extraction at tt, the model bench run ``{run['command']}``, whose folder was
         ``{run['folder']}``. In that run the rectifier's leaves were extracted and
-        every other block was simulated from its schematic.""")
+        every other block was simulated from its schematic. The same run put the
+        model's trip amplitude {run['trip_error_pct']:+.2f}% and its release amplitude
+        {run['release_error_pct']:+.2f}% from the transistors' on the trip deck's
+        sweep.""")
 
     lines += heading("1. Parameters", "-")
     lines += paragraph("""
@@ -133,7 +136,12 @@ def main():
             levels = level_sweep(parameters, Path(folder), circuit, control)
     except (model.ModelError, OSError) as error:
         sys.exit(f"model_records.py: {error}")
-    run = {"command": arguments.command, "folder": arguments.run}
+    try:
+        agreement = model.read_values((arguments.run / "command.log").read_text(),
+                                      ["trip_error_pct", "release_error_pct"], arguments.run / "command.log")
+    except (model.ModelError, OSError) as error:
+        sys.exit(f"model_records.py: {error}")
+    run = {"command": arguments.command, "folder": arguments.run} | agreement
     arguments.output.write_text(document(parameters, run, edges, levels) + "\n")
 
 
