@@ -3,7 +3,6 @@
 # model.py                  block parameters and model trip check
 # ============================================================================
 
-import cmath
 import math
 import os
 import re
@@ -13,20 +12,20 @@ from pathlib import Path
 
 import stab
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-SPICE = ROOT / "spice"
+ROOT          = Path(__file__).resolve().parent.parent
+BENCHES       = ROOT / "benches"
+SPICE         = ROOT / "spice"
 MODEL_SOURCES = [ROOT / "model" / "bunip_model_sweep.sv", ROOT / "model" / "bunip_model.sv",
                  ROOT / "rtl" / "bunip_ctrl.sv"]
 
 SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # rectifier amplitudes and their averaging windows in the rect deck
 RECT_WINDOWS = {100: (200e-6, 450e-6), 200: (550e-6, 800e-6), 300: (900e-6, 1150e-6), 400: (1250e-6, 1500e-6)}
 
 # filter fit band and the largest error of the fit in it
-FIT_BAND_HZ = (100.0, 50e3)
+FIT_BAND_HZ   = (100.0, 50e3)
 FIT_TOLERANCE = 0.02
 
 # the osc run's cycles from this share of the largest amplitude feed the envelope fit
@@ -338,7 +337,7 @@ MODEL_PARAMETERS = ["i_osc_a", "g_osc", "rp_chip_ohm", "c_tank_f", "f_tank_hz",
                     "f_clk_hz", "i_off_a", "i_on_a", "v_lev"]
 
 EVENT_SIGNALS = ("det", "out_on")
-EVENT_FIELDS = ("time", "amp_v", "rp_ohm", "v_lev", "level_v", "trough_v", "threshold_v")
+EVENT_FIELDS  = ("time", "amp_v", "rp_ohm", "v_lev", "level_v", "trough_v", "threshold_v")
 
 
 def write_parameters(path, parameters):

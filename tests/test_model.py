@@ -2,7 +2,6 @@
 # test_model.py             tests of the model bench's measurements
 # ============================================================================
 
-import cmath
 import math
 import shutil
 import sys
