@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import shutil
 import sys
 import tempfile
 import unittest
@@ -249,7 +248,6 @@ class ModelOutput(unittest.TestCase):
                 model.read_parameters(path)
 
 
-@unittest.skipIf(shutil.which("iverilog") is None, "iverilog is not installed")
 class ModelRuns(unittest.TestCase):
     """The model in Icarus on a slow forced sweep, against its own equations."""
 
