@@ -42,7 +42,7 @@ def net_names(module):
     return names
 
 
-def convert(netlist, top, ports_of, port_order):
+def convert(netlist, top, ports_of, port_order, name=None):
     module = netlist["modules"][top]
     names = net_names(module)
     constants = {"0": "VSS", "1": "VDD"}
@@ -54,7 +54,8 @@ def convert(netlist, top, ports_of, port_order):
             return constants[bit]
         return names[bit]
 
-    lines = [f".subckt {top} {' '.join(port_order)}"]
+    name = name or top
+    lines = [f".subckt {name} {' '.join(port_order)}"]
     for number, (instance, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in ports_of:
@@ -71,7 +72,7 @@ def convert(netlist, top, ports_of, port_order):
             else:
                 raise ValueError(f"{instance}.{port} of {kind} is not connected")
         lines.append(f"xu{number} {' '.join(pins)} {kind}")
-    lines.append(f".ends {top}")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
@@ -82,6 +83,7 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     parser.add_argument("--top", required=True)
     parser.add_argument("--ports", required=True, help="subcircuit port order, VDD and VSS included")
+    parser.add_argument("--name", help="subcircuit name, by default the module's")
     args = parser.parse_args(argv)
 
     netlist = json.loads(args.json.read_text())
@@ -93,7 +95,7 @@ def main(argv=None):
     if set(order) - {"VDD", "VSS"} != module_ports:
         sys.exit(f"gates_to_spice: --ports {order} do not match the module's ports {sorted(module_ports)}")
     try:
-        text = convert(netlist, args.top, ports_of, order)
+        text = convert(netlist, args.top, ports_of, order, args.name)
     except ValueError as error:
         sys.exit(f"gates_to_spice: {error}")
     header = ("* ============================================================================\n"

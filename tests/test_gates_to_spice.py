@@ -42,6 +42,12 @@ class Netlister(unittest.TestCase):
         self.assertIn("xu0 a b VSS VSS VDD VDD y sky130_fd_sc_hd__nand2_1", text)
         self.assertTrue(text.startswith(".subckt top a b y VDD VSS"))
 
+    def test_subcircuit_name(self):
+        text = gates_to_spice.convert(module({}), "top", gates_to_spice.kit_ports(KIT),
+                                      ["a", "b", "y", "VDD", "VSS"], "top_gates")
+        self.assertTrue(text.startswith(".subckt top_gates a b y VDD VSS"))
+        self.assertTrue(text.rstrip().endswith(".ends top_gates"))
+
     def test_swapped_inputs_stay_swapped(self):
         text = self.convert({"g1": {"type": "sky130_fd_sc_hd__nand2_1",
                                     "connections": {"A": [3], "B": [2], "Y": [4]}}})
