@@ -14,7 +14,7 @@ GDS       := build/gds
 all: ctrl
 
 # synthesised logic as kit-cell SPICE, and the controller for d_cosim
-ctrl: $(CTRL)/bunip_ctrl.spice $(CTRL)/bunip_ctrl_cosim.so
+ctrl: $(CTRL)/bunip_ctrl.spice $(CTRL)/bunip_ctrl_gates.spice $(CTRL)/bunip_ctrl_cosim.so
 
 $(CTRL)/typical.lib: $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 	mkdir -p $(CTRL)
@@ -26,6 +26,11 @@ $(CTRL)/bunip_ctrl.json: rtl/bunip_ctrl.sv syn/bunip_ctrl.ys $(CTRL)/typical.lib
 $(CTRL)/bunip_ctrl.spice: $(CTRL)/bunip_ctrl.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
 	    --top bunip_ctrl --ports "clk rst_n det out_on VDD VSS"
+
+# the same gates under another name, for benches whose own bunip_ctrl wraps them
+$(CTRL)/bunip_ctrl_gates.spice: $(CTRL)/bunip_ctrl.json scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
+	    --top bunip_ctrl --name bunip_ctrl_gates --ports "clk rst_n det out_on VDD VSS"
 
 # ngspice's vlnggen names the library after the first .v file and refuses
 # to run where an inputs.h lies, so it runs in a folder of its own.
@@ -119,3 +124,50 @@ $(CROSSINGS_OUT)/%.txt:
 	mkdir -p $(@D)
 	echo "$(CROSSING_SIM)" > $@
 	$(CROSSING_SIM) --out $(CROSSINGS_OUT)/$* >> $@ 2>&1; echo "exit status $$?" >> $@
+
+# ----------------------------------------------------------------------------
+# Smallest case of ngspice's step control on the self-timed clock
+# ----------------------------------------------------------------------------
+
+.PHONY: clock-steps
+
+CASES := build/cases
+
+# The decks are plain ngspice, so the kit's models and cell SPICE come from
+# a header written here.
+clock-steps: ctrl
+	mkdir -p $(CASES)
+	rm -f $(CASES)/clock_steps_*.txt
+	printf '.lib %s tt\n.include %s\n' $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
+	    $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice > $(CASES)/kit.spice
+	ngspice -b tests/cases/clock_steps_direct.sp > $(CASES)/clock_steps_direct.log 2>&1
+	ngspice -b tests/cases/clock_steps_bridge.sp > $(CASES)/clock_steps_bridge.log 2>&1
+	$(PYTHON) scripts/clock_steps.py $(CASES)/clock_steps_direct.txt $(CASES)/clock_steps_bridge.txt
+
+# ----------------------------------------------------------------------------
+# Datasheet plots outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: plots plot-runs
+
+PLOTS_OUT  ?= build/plots
+PLOT_VENV  := build/plot-venv
+PLOT_RUNS  := channel_wave/tt rect_sweep/tt rect_sweep/ss_cold rect_sweep/ff_hot \
+              trip_temp/tt_1v62 trip_temp/tt trip_temp/tt_1v98 \
+              out_sweep/tt out_sweep/ss_cold out_sweep/ff_hot
+PLOT_LOGS  := $(PLOT_RUNS:%=$(PLOTS_OUT)/%.txt)
+
+plots: ctrl gds $(PLOT_VENV)/bin/python
+	rm -rf $(PLOTS_OUT)
+	$(MAKE) --no-print-directory -j 2 plot-runs
+	$(PLOT_VENV)/bin/python scripts/plots.py $(PLOTS_OUT) doc
+
+plot-runs: $(PLOT_LOGS)
+
+$(PLOTS_OUT)/%.txt:
+	mkdir -p $(@D)
+	signoff sim signoff/plots/bunip.toml $(*D) --corner $(*F) -j 1 --out $(PLOTS_OUT)/$* > $@ 2>&1
+
+$(PLOT_VENV)/bin/python:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib numpy
