@@ -65,8 +65,9 @@ a run that exists in this project.
      - A model with one constant rectifier error can miss the agreement
        row at ff and 105 C.
      - minor
-     - The model will carry the error as a function of amplitude.
-     - not built yet (model_agreement is pending)
+     - The model carries the error at 100, 200, 300 and 400 mV from the
+       rect deck of its own bench, interpolated between them.
+     - model bench at every corner (model_agreement)
    * - S1
      - The rectifier error row is specified on the extracted layout, but the
        configuration of kind models judges the schematic, and nothing would
