@@ -191,3 +191,16 @@ $(PLOTS_OUT)/%.txt:
 $(PLOT_VENV)/bin/python:
 	$(PYTHON) -m venv $(PLOT_VENV)
 	$(PLOT_VENV)/bin/pip install --quiet matplotlib numpy
+
+# ----------------------------------------------------------------------------
+# Datasheet table from the last sign-off run in build/signoff
+# ----------------------------------------------------------------------------
+
+.PHONY: characteristics
+
+RUN_LABEL ?= the last make check in this folder
+
+characteristics:
+	$(PYTHON) scripts/characteristics.py doc/characteristics.rst --label "$(RUN_LABEL)" \
+	    --run signoff/bunip.toml build/signoff/bunip/spec/values.csv \
+	    --run signoff/bunip_rect.toml build/signoff/bunip_rect/spec/values.csv

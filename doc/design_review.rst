@@ -84,11 +84,11 @@ a run that exists in this project.
 ================================
 
 The first landing of the whole channel and the third revision of the plan
-were reviewed in the same way, with a few block runs. The findings that the
-rectifier's layout work covers are listed below, each with the run that now
-covers it. C5, C6, C8, D2 and D3 concern the logic's gate-level run, the
-d_cosim stand-in, the reference monitor and the reset test, which are not
-built yet and stand in signoff/pending.
+were reviewed in the same way, with a few block runs. Each finding is listed
+below with the run that now covers it. C8, a missing level reference that
+leaves the switch blind, belongs to a later mode (the reference monitor) and
+has no run yet. D5 asked for the review of the first landing itself, which
+is in place.
 
 .. list-table::
    :header-rows: 1
@@ -159,8 +159,99 @@ built yet and stand in signoff/pending.
        script takes every size as a parameter.
      - doc/crossings.rst from the schematic, and doc/mismatch.rst, run on
        the schematic before the leaves were drawn and again after
+   * - C5
+     - With bunip_clk driving the gate netlist, ngspice crosses each clock
+       edge in one step of up to 0.5 us and the kit's flops settle either
+       way, so the counter steps wrongly.
+     - serious
+     - Step control was tried and did not serve. The gates bench runs the
+       controller as extracted kit cells with CLK alone through an adc and a
+       dac bridge with a 1 ns edge, and the pending row
+       channel-logic-transistors states ngspice's limit with its smallest
+       case (doc/notes/38-clock-step-control.rst).
+     - gates bench at tt (gates_rest_on); ``make clock-steps``: 15 of 17
+       counter steps wrong with the direct clock, 0 of 17 through the
+       bridge (tt, kit cell SPICE)
+   * - C6
+     - The d_cosim stand-in drives bunip_out from an ideal bridge and loads
+       CLK and DET with nothing.
+     - minor
+     - The kit's buf_2, as extracted transistors, sits between the bridge and
+       out_on, and CLK and DET carry the flops' pin capacitance from the
+       typical Liberty (25.0 fF and 2.0 fF).
+     - channel, damped, osc and idd benches at every corner; channel at tt
+       moved from 8.6 to 8.5 cycles on and 20.8 to 20.9 off, damped unchanged
+   * - D2
+     - The gate-level plan named a cause that an earlier note contradicted,
+       on kit cells with no junction areas.
+     - serious
+     - The gates bench takes the kit cells from their extracted layout
+       (16 cell types and buf_2 as [[cell]] entries with parasitics "c"),
+       and takes the netlist that ``make ctrl`` synthesises. Note 38 gives
+       the measured cause.
+     - gates bench at tt (rest_on 1, controller current 0.016 uA, one run
+       while building it)
+   * - D3
+     - A reset test that starts checking at release cannot see an unknown
+       output while reset is held.
+     - serious
+     - The reset test starts every register unknown, asserts RST_N at 1 ns
+       with the clock stopped for 5 us, and checks out_on on a 1 ns grid to
+       200 cycles after release.
+     - logic_reset; the planted fault ctrl_sync_reset (output register reset
+       synchronously) reads 17,500 unknown points
 
-3. Changes to the plan
+3. Minor findings on the third revision
+=======================================
+
+The minor findings of the same review are listed below with their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - Without the ripple trough, the trip at det and the LEV pin's own
+       voltage, the model reads up to 1.3% low at ff_hot.
+     - The model takes the trough of the filtered level at twice the tank
+       frequency, reads the trip at det on the trip deck's sweep, and uses
+       the LEV pin voltage from its own rect deck.
+     - model bench at every corner (model_agreement)
+   * - The replica's offset differs between the two taps.
+     - The model bench measures e_repl with det forced low and high.
+     - model bench (e_repl_trip_mv, e_repl_release_mv)
+   * - The stab bench names bunip_rect and cuts nets inside it.
+     - It takes the parent's own subcircuit text and the leaves from
+       signoff's netlist.
+     - stab bench at every corner
+   * - A command bench can silently simulate a schematic copy of a drawn
+       cell.
+     - The model bench takes only bunip_rect's own subcircuit and fails on a
+       redefinition in any of its logs.
+     - model bench at every corner
+   * - The gate-level bench might take another bench's output.
+     - It includes build/ctrl/bunip_ctrl_gates.spice, written by
+       ``make ctrl`` from the one synthesis.
+     - gates bench
+   * - ngspice forces trtol to 1 when XSPICE devices are present.
+     - The direct smallest case holds no XSPICE device, so its count is
+       taken under ngspice's own step control. The bridged case and the
+       gates bench run with trtol forced to 1.
+     - ``make clock-steps``
+   * - No crossing run measured the clock.
+     - The crossings print the clock frequency.
+     - doc/crossings.rst (28.7 to 54.7 kHz)
+   * - Sign-off could run before the GDS is built.
+     - ``make signoff`` and ``make test`` depend on ``make gds``.
+     - CI (``make check``)
+   * - The logic's current is absent from the idd figure.
+     - The idd bench now holds the output buffer and the pin loads. The
+       gates bench prints the controller's current.
+     - idd bench; gates bench (ctrl_idd_ua)
+
+4. Changes to the plan
 ======================
 
 The changes below were made while building the channel. Each is a departure
@@ -179,11 +270,13 @@ from the plan with its reason. None has had a review of its own yet.
        switch gives 25 mV of hysteresis at the filter output within about
        1 us, and the 4-cycle debounce rejects chatter.
      - trip and channel benches
-   * - The whole-channel benches run bunip_ctrl through d_cosim (Verilator).
-     - The gate netlist loses flop states beside the analog blocks in ngspice
-       (doc/notes/22-logic-transistors.rst). The gate netlist is still built.
-     - channel, damped, osc and idd benches; the transistor run is listed in
-       signoff/pending
+   * - The whole-channel benches run bunip_ctrl through d_cosim (Verilator),
+       and the gates bench bridges CLK.
+     - ngspice crosses the self-timed clock's edges in one step and the
+       kit's flops settle either way (doc/notes/38-clock-step-control.rst,
+       which replaces the cause given in note 22).
+     - channel, damped, osc and idd benches; gates bench; the open row is
+       channel-logic-transistors in signoff/pending
    * - The trip and drift benches drive LC from a sine source of 1 kohm riding
        on VB, not a tank driven by a bench current.
      - A driven tank adds its own envelope lag (0.64 ms at Q 40) to the

@@ -1,0 +1,320 @@
+==========================================
+bunip inductive proximity sensing channel
+==========================================
+
+1. Description
+==============
+
+bunip is the sensing channel of a two-wire inductive proximity switch, built
+from SKY130 1.8 V devices for a 1.62 to 1.98 V supply and -40 to 105 C. A
+current-limited Colpitts driver keeps an external LC tank oscillating at
+20 kHz with an amplitude proportional to the tank's parallel resistance Rp. A
+precision MOS full-wave rectifier, whose output follower cancels the switch
+follower's Vgs, and an on-chip two-pole RC filter turn that amplitude into a
+DC level. A matched replica rectifier fed from taps of a 300 mV level
+reference sets the threshold, so the trip and release points are ratios to
+the reference and hold over supply and temperature. A comparator and a small
+synthesised controller, clocked by an on-chip RC oscillator, switch a
+mirrored loop current from 0.4 mA to 2 mA when a metal target damps the tank
+below two thirds of its undamped amplitude.
+
+The channel needs no external smoothing capacitor and no trim. Every bias is
+mirrored from one 10 uA reference current.
+
+2. Pins
+=======
+
+The channel is the subcircuit ``bunip`` (``spice/bunip.spice``), with the pins
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - core supply, 1.62 to 1.98 V
+   * - VDDO
+     - supply
+     - supply of the output mirror's 20 uA reference, tied to VDD in use
+   * - VSS
+     - ground
+     - ground of the whole channel
+   * - IREF
+     - input
+     - 10 uA reference current sunk into the chip
+   * - LEV
+     - input
+     - level reference, 300 mV above VB
+   * - VB
+     - output
+     - tank cold end and rectifier reference, 0.93 to 1.02 V
+   * - LC
+     - analog
+     - tank top, driven by the oscillator and sensed by the rectifier
+   * - FB
+     - analog
+     - Colpitts tap between the two tank capacitors
+   * - RST_N
+     - input
+     - reset from the chip's power-on reset, active low
+   * - OUT
+     - output
+     - loop current sink, 0.4 mA off and 2 mA on, 0.5 to 1.5 V compliance
+
+3. Operating conditions
+=======================
+
+The characteristics of section 4 hold over the conditions below. The three
+sign-off corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and
+capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and
+capacitors, 1.98 V, 105 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Reference current IREF
+     -
+     - 10 uA
+     -
+   * - Level reference LEV above VB
+     -
+     - 300 mV
+     -
+   * - OUT voltage
+     - 0.5 V
+     - 1.0 V
+     - 1.5 V
+
+4. Electrical characteristics
+=============================
+
+The table below gives every row of the specification and of the project's
+own sign-off configuration, with its limit and the least, typical and
+greatest value over the corners, sweeps and samples of one sign-off run, the
+``.ci/run`` (``make check``) in a clean clone of commit 7ff18b3 on 24 December
+2026. That run ended SIGNOFF PASS on both configurations, and the table is
+written from its figures by ``scripts/characteristics.py``. The typical column is the tt value where the row has
+exactly one. In every bench the rectifier's five leaves are simulated from
+their extracted layout (capacitance only), and every other block from its
+schematic with junction areas and estimated wire loads, which the source
+column states. The trip sigma row is the sample sigma of 30 fixed-seed
+mismatch samples at tt. The ratio rows are read on an 8 mV/ms ramp of the
+tank amplitude, which reads the trip ratio about 0.4% low and the release
+ratio about 0.35% high against their static values (an estimate from the
+filter's group delay of about 105 us, not a run).
+
+.. include:: characteristics.rst
+
+5. Application circuit
+======================
+
+The sign-off benches use the tank below, which also serves as the reference
+application. The coil and the capacitors are external.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Part
+     - Value
+     - Connection
+   * - L
+     - 10 mH
+     - LC to VB
+   * - C1
+     - 12.6 nF
+     - LC to FB
+   * - C2
+     - 12.6 nF
+     - FB to VB
+   * - Rp (coil loss, Q 40)
+     - 50.4 kohm
+     - LC to VB
+   * - target at the switching distance (Q 13)
+     - 24.3 kohm more in parallel
+     - LC to VB
+   * - level reference
+     - 300 mV through 1 kohm
+     - LEV, above VB
+   * - reference current
+     - 10 uA
+     - into IREF
+
+The series capacitance is 6.3 nF, so the tank resonates at 20.05 kHz with a
+characteristic impedance of 1.26 kohm. The undamped amplitude is
+(2/pi) I_OSC Rp_eff, about 300 mV peak, where Rp_eff is Rp in parallel with the
+chip's own load on LC. A target that lowers Rp_eff below about two thirds of
+its undamped value turns the output on, and the output turns off again once
+Rp_eff is back above about 0.8 of it.
+
+6. Typical characteristics
+==========================
+
+The curves below come from ``make plots``, which runs the benches of
+``benches/plots/`` under ``signoff/plots/bunip.toml`` outside CI. Wherever the
+rectifier is in a bench its five leaves are extracted, and every other block
+is simulated from its schematic. Each plot's caption line names its bench,
+corners and netlists, and ``doc/plots.rst`` quotes the figures of that run.
+
+The start-up and switching sequence at tt is shown below. The channel starts
+from rest, a Q 13 target steps in at 6 ms and the tank returns to Q 40 at
+9 ms.
+
+.. image:: plot_channel.png
+
+The rectifier's DC error against the tank amplitude at the three corners is
+shown below.
+
+.. image:: plot_rect_error.png
+
+The trip and release ratios against temperature at three supplies, tt
+process, are shown below.
+
+.. image:: plot_trip_temperature.png
+
+The loop current against the OUT voltage, off and on, at the three corners is
+shown below.
+
+.. image:: plot_loop_current.png
+
+7. Logic
+========
+
+bunip_ctrl (``rtl/bunip_ctrl.sv``) is clocked by the on-chip RC oscillator,
+bunip_clk, and reset asynchronously by RST_N. Its registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Register
+     - Bits
+     - Function
+   * - det_meta, det_sync
+     - 2
+     - two-flop synchroniser of the comparator's decision
+   * - blank_count, blank_done
+     - 8
+     - blanking for 128 clock cycles after reset
+   * - hold_count, det_held
+     - 3
+     - debounce, a change of det must hold for 4 cycles
+   * - out_on
+     - 1
+     - output register, reset asynchronously to off
+
+The output stays off for 128 clock cycles after reset while the tank starts
+from rest, whatever det says. Blanking ended 3.34 ms after reset in the
+damped bench and 3.33 ms in the gates bench of the sign-off run of section 4
+(tt, rectifier extracted). After blanking, out_on follows det once it has
+held for 4 cycles. A tank that never starts reads as damped, so the output
+turns on when blanking ends. The clock ran at 39.4 kHz at tt in that run
+(schematic), and at 28.7 to 54.7 kHz over the corners and crossings of
+``make crossings`` (``doc/crossings.rst``, schematic).
+
+The logic has a self-checking testbench around the real-number model
+(blanking, target arrival and departure, det chatter, reset during
+operation, a dead oscillator, at 28.7, 40 and 54.7 kHz) and a reset test in
+Icarus that counts unknown values of out_on on a 1 ns grid, both run by the
+``logic`` bench. The kit's stock OpenROAD flow places and routes it on
+sky130hd with a 10 us clock constraint, a 5% derate and slow (ss, 100 C,
+1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners (``flow/``). The figures
+of both are rows of section 4.
+
+8. Layout
+=========
+
+The rectifier and its replica are drawn by ``layout/bunip_rect.py`` as five
+leaf cells, DRC and LVS clean in the sign-off run of
+``signoff/bunip_rect.toml``. Their areas, as signoff's LVS reports them, are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Leaf
+     - Content
+     - Area
+   * - bunip_rect_core
+     - six followers in one common-centroid row, drain switches, sink array
+     - 8,923 um2
+   * - bunip_rect_famp
+     - follower amplifier, main and replica
+     - 18,782 um2
+   * - bunip_rect_iamp
+     - inverting amplifier
+     - 14,814 um2
+   * - bunip_rect_cmp
+     - sign comparator
+     - 3,169 um2
+   * - bunip_rect_res
+     - input and feedback resistors, MIM capacitors, local bias
+     - 21,149 um2
+
+The drawn area is 66,837 um2 before the wiring between leaves, which the
+parent ``bunip_rect`` carries as estimated loads. The matched core is shown
+below.
+
+.. image:: bunip_rect_core.png
+
+The filter, taps, comparator, oscillator, clock, bias and output stage are
+not drawn.
+
+9. Model
+========
+
+``model/bunip_model.sv`` is a real-number SystemVerilog model of the channel
+with bunip_ctrl instanced in it. It follows the tank envelope, the
+rectifier's mean with its error at four amplitudes, the two filter poles and
+the ripple trough, the replica threshold at the selected tap, the comparator
+offset, the clock and the two output levels. Every parameter is an input.
+The ``model`` bench extracts them from block simulations at each sign-off
+corner, runs the model and the transistor trip on the same amplitude sweep,
+and prints the difference of the trip amplitudes as the row model_agreement.
+Records too long for CI (a slow target approach over one second, and the
+ratios over a level reference of 200 to 400 mV) are in
+``doc/model_records.rst``.
+
+10. Open items
+==============
+
+The specification is met in the sign-off run of section 4, with one part
+open. The whole channel has run with the controller as transistors only in
+the gates bench, where the clock passes an adc and a dac bridge with a 1 ns
+edge. ngspice crosses each edge of the self-timed clock in one time step, and
+the kit's flops then settle either way. The smallest case (``make
+clock-steps``, the gate netlist clocked by bunip_clk for 0.6 ms at tt) left
+15 of 17 counter steps wrong without the bridge and none with it, when it was
+run while building the bench. The longer whole-channel benches run the
+controller's RTL through d_cosim. The row stands in ``signoff/pending`` with
+this reason.
+
+The following are estimated rather than simulated:
+
+- the wiring between the rectifier's leaves, which the parent ``bunip_rect``
+  carries as estimated capacitance, and the wire loads of every schematic
+  block;
+- wire resistance, because extraction is capacitance only;
+- the ramp bias of the trip and release ratios (section 4).
+
+The gates bench, the model's parameters and the logic's flow ran at tt or at
+their own corners as section 4 states. The channel has no reference monitor
+yet, so a missing level reference leaves the switch blind to any target.

@@ -35,10 +35,17 @@ FB --+ |                   |                           |
 Each block is one SPICE subcircuit in `spice/`, and `spice/bunip.spice` only
 connects them. The controller is `rtl/bunip_ctrl.sv`. `make ctrl` synthesises
 it with Yosys to sky130_fd_sc_hd cells and writes the gate netlist as SPICE.
-The whole-channel benches run it through ngspice's d_cosim instead, because
-the gate netlist loses flop states beside the analog blocks in ngspice
-(`doc/notes/22-logic-transistors.rst`). That run stays open in
-`signoff/pending`.
+The gates bench runs the whole channel with that netlist, its kit cells taken
+from their extracted layout, and CLK alone passed through an adc and a dac
+bridge, because ngspice crosses the self-timed clock's edges in one time step
+and the kit's flops then settle either way
+(`doc/notes/38-clock-step-control.rst`). The longer whole-channel benches run
+the controller's RTL through ngspice's d_cosim, with the kit's buf_2 cell on
+out_on and the flops' pin loads on CLK and DET. The run with the logic as
+transistors and no bridge stays open in `signoff/pending`, with its reason.
+
+The datasheet is `doc/datasheet.rst`. The real-number model of the channel is
+`model/bunip_model.sv`, and the logic's stock OpenROAD flow is in `flow/`.
 
 ## 2. Layout
 
@@ -67,24 +74,27 @@ its centroid with M1 and M2 and M3r with M1r. The pictures are
 
 ## 3. Results
 
-The table below gives the figures of one `make check` run in a clean clone
-(`signoff run` on `signoff/bunip.toml`, verdict SIGNOFF OPEN with only the
-rows of `signoff/pending` open, and on `signoff/bunip_rect.toml`, verdict
-SIGNOFF PASS). In
-every bench the rectifier's five leaves are simulated extracted (capacitance
-only) and every other block from its schematic with junction areas and
-estimated wire loads, so the source column reads "rect extracted" where the
-rectifier is in the bench and "schematic" where it is not. The limits are the
-specification's, and ss_cold is ss, 1.62 V, -40 C and ff_hot is ff, 1.98 V,
-105 C. Rows and parts not yet built are listed in `signoff/pending`.
+The table below gives the figures of one `.ci/run` (`make check`) in a clean
+clone of commit 7ff18b3, run on 24 December 2026 from 07:48 to 08:08 UTC on
+8 cores. `signoff run` ended SIGNOFF PASS on `signoff/bunip.toml` (32 of 32
+rows, all three planted faults caught) and on `signoff/bunip_rect.toml` (DRC,
+LVS and extraction of the five drawn leaves, the rectifier row at every
+corner, the planted layout fault caught). The datasheet
+(`doc/datasheet.rst`) gives the same figures with their least, typical and
+greatest values. In every bench the rectifier's five leaves are simulated
+extracted (capacitance only) and every other block from its schematic with
+junction areas and estimated wire loads, so the source column reads "rect
+extracted" where the rectifier is in the bench and "schematic" where it is
+not. The limits are the specification's, and ss_cold is ss, 1.62 V, -40 C and
+ff_hot is ff, 1.98 V, 105 C.
 
 | row | limit | tt | tt, ss_cold and ff_hot | bench | source |
 |-----|-------|----|------------------------|-------|--------|
 | oscillator starts from rest | 1 | 1 | 1 at every corner | osc | rect extracted |
 | undamped tank amplitude, Q 40 | 270 to 330 mV | 299.7 mV | 299.0 to 299.7 mV | osc | rect extracted |
 | output off, on after Q 13, off after Q 40 (tt) | 1 | 1 | tt only | channel | rect extracted |
-| cycles from the Q 13 step to on | 0 to 40 | 8.6 | 7.5 to 9.6 | channel | rect extracted |
-| cycles from the Q 40 step to off | 0 to 40 | 20.8 | 20.3 to 21.5 | channel | rect extracted |
+| cycles from the Q 13 step to on | 0 to 40 | 8.5 | 7.7 to 9.6 | channel | rect extracted |
+| cycles from the Q 40 step to off | 0 to 40 | 20.9 | 19.9 to 21.5 | channel | rect extracted |
 | rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.06 to 0.22 % | 0.05 to 0.33 % | rect | rect extracted |
 | rectifier DC error, drawn leaves extracted | -3 to 3 % | 0.06 to 0.22 % | 0.05 to 0.33 % | rect | rect extracted |
 | trip amplitude sigma, 30 samples | at most 2 mV | 1.79 mV | tt only | trip | rect extracted |
@@ -100,12 +110,36 @@ specification's, and ss_cold is ss, 1.62 V, -40 C and ff_hot is ff, 1.98 V,
 | phase margin, follower | at least 45 deg | 69.1 deg | 53.0 to 87.1 deg | stab | rect extracted |
 | phase margin, replica follower | at least 45 deg | 63.7 deg | 47.7 to 80.3 deg | stab | rect extracted |
 | phase margin, VB buffer with tank | at least 45 deg | 74.4 deg | 70.8 to 80.3 deg | stab | rect extracted |
+| model trip amplitude against the transistors | -2 to 2 % | 0.35 % | 0.21 to 0.50 % | model | model against rect extracted |
+| failed checks of the logic bench | 0 | 0 | one run | logic | model and RTL (Icarus) |
+| unknown out_on values after reset | 0 | 0 | one run | logic | RTL (Icarus) |
+| routing and DRC violations of the logic | 0 | 0 | one run | flow | routed logic |
+| setup slack, slow corner, 5% derate | at least 0 ns | 7998.5 ns | one run | flow | routed logic |
+| hold slack, slow corner, 5% derate | at least 0 ns | 0.676 ns | one run | flow | routed logic |
+| setup slack, fast corner, 5% derate | at least 0 ns | 7999.5 ns | one run | flow | routed logic |
+| hold slack, fast corner, 5% derate | at least 0 ns | 0.205 ns | one run | flow | routed logic |
 | output on from rest at Q 3 (project row) | 1 | 1 | 1 at every corner | damped | rect extracted |
 | output on after a step to Q 3 (project row) | 1 | 1 | 1 at every corner | damped | rect extracted |
+| output on from rest at Q 3, logic as kit cells (project row) | 1 | 1 | tt only | gates | rect extracted, logic as extracted kit cells |
 | trip ratio at every corner (project row) | 0.647 to 0.687 | 0.6687 | 0.6685 to 0.6695 | trip | rect extracted |
 | release ratio at every corner (project row) | 0.776 to 0.824 | 0.7991 | 0.7981 to 0.7991 | trip | rect extracted |
 | logic clock (project row) | 25 to 60 kHz | 39.4 kHz | 33.0 to 47.7 kHz | clk | schematic |
-| model agreement, logic bench, reset test, flow | | not built | | pending | |
+
+The flow's slack is taken against a 10 us clock constraint, while the
+fastest clock over the corners and crossings has an 18.3 us period. The
+flow's slow corner is the kit's ss Liberty at 100 C and 1.60 V and its fast
+corner the ff Liberty at -40 C and 1.95 V, because the kit has no Liberty at
+1.62 or 1.98 V.
+
+The planted faults and the rows that caught them in that run are listed
+below.
+
+| fault | slip | caught by |
+|-------|------|-----------|
+| vb_miller_to_vss | VB buffer's Miller capacitor returned to VSS | stability_vb, 5.8 deg at ff_hot |
+| trip_tap_length | trip tap's bottom resistor 100 um short, k_trip 0.428 to 0.395 | trip_ratio_typical, no trip inside the bench's sweep |
+| ctrl_sync_reset | output register of bunip_ctrl reset synchronously | logic_reset, 17,500 unknown points |
+| core_tie_contact | the contact of M2r's gate tie to VSS left out of the drawn core | LVS of bunip_rect_core |
 
 signoff's own table (`spec/table.md` of the run) calls every one of these
 figures "met on the schematic", because each bench also holds blocks that
@@ -126,8 +160,10 @@ estimate from the filter's group delay and not a run. A run at half the ramp
 rate moved both figures by less than 0.3%.
 
 The core supply current includes the 10 uA of IREF, which the bench feeds from
-VDD, and leaves out the controller, which runs in d_cosim in that bench (its
-sky130_fd_sc_hd cells would add well under 1 uA at 40 kHz, an estimate).
+VDD, and the output buffer cell and pin loads of the d_cosim stand-in. The
+controller's own cells drew 0.016 uA in the gates bench of the same run
+(ctrl_idd_ua, tt), not counting the clock pins, which the clock bridge
+drives.
 
 The crossings (ss at -40 C and ff and ss at 105 C, all at 1.62 V, with the
 passives against the transistors) are recorded in `doc/crossings.rst` from the
@@ -161,7 +197,12 @@ document.
 |--------|------|--------|
 | `make crossings` | each block's shortest bench at the four crossing corners of `signoff/crossings/bunip.toml` | `doc/crossings.rst` |
 | `make mismatch` | the trip bench with 100 samples at tt and 30 at ss_cold | `doc/mismatch.rst` |
+| `make model-records` | the model bench at tt, then the model alone on a slow target approach and on LEV from 200 to 400 mV | `doc/model_records.rst` |
+| `make plots` | the plot benches of `signoff/plots/bunip.toml` (matplotlib and numpy in a virtual environment under `build/`) | `doc/plot_*.png` |
+| `make clock-steps` | the smallest case of ngspice's step control on the self-timed clock, without and with the clock bridge | `build/cases/` |
+| `make characteristics` | nothing; it reads the values of the last `make check` | `doc/characteristics.rst`, the datasheet's table |
 | `make layout-png` | a picture of each drawn leaf from its GDS | `doc/bunip_rect_*.png` |
+| `make logic`, `make flow` | the logic bench and reset test, and the stock flow, outside signoff | `build/logic`, `build/flow` |
 
 ## 5. Tools
 
@@ -170,7 +211,10 @@ document.
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of bunip_ctrl |
 | Verilator and g++ | bunip_ctrl for d_cosim in the whole-channel benches |
-| Python 3 | logic netlister, stability bench and record scripts |
+| Icarus Verilog 13 | the model, the logic bench and the reset test |
+| OpenROAD flow scripts at `$FLOW_HOME`, with OpenROAD and KLayout | place and route of bunip_ctrl on sky130hd |
+| Python 3 | netlister, command benches (stab, model, logic, flow) and record scripts |
+| matplotlib and numpy (PyPI, in `make plots` only) | datasheet plots |
 | KLayout (klayout.db in `$PYTHON_EXE`, `klayout` for pictures) | rectifier layout |
 | GNU make, patch | build |
 | SKY130A PDK at `$PDK_ROOT` | device models and sky130_fd_sc_hd cells |
