@@ -291,7 +291,9 @@ corner, runs the model and the transistor trip on the same amplitude sweep,
 and prints the difference of the trip amplitudes as the row model_agreement.
 Records too long for CI (a slow target approach over one second, and the
 ratios over a level reference of 200 to 400 mV) are in
-``doc/model_records.rst``.
+``doc/model_records.rst``, run on the parameters that the model bench took at
+tt in the sign-off run of section 4. On a slow approach the model turned
+the output on at Rp = 33.1 kohm and off again at 39.5 kohm.
 
 10. Open items
 ==============

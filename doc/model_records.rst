@@ -7,8 +7,8 @@ Every figure below comes from the real-number model, model/bunip_model.sv with
 rtl/bunip_ctrl.sv instanced in it, run in Icarus by scripts/model_records.py
 (``make model-records``). No transistor was simulated for these records. The
 model's parameters come from one block extraction at tt, the model bench run
-``signoff sim signoff/bunip.toml model --corner tt -j 1``, whose folder was
-``/work/runs/h1-model/runs/tt/spec/model/tt``. In that run the rectifier's
+``signoff run signoff/bunip.toml``, whose folder was
+``build/ci_clone_signoff/bunip/spec/model/tt``. In that run the rectifier's
 leaves were extracted and every other block was simulated from its schematic.
 The same run put the model's trip amplitude +0.35% and its release amplitude
 +0.14% from the transistors' on the trip deck's sweep.
