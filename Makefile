@@ -25,12 +25,12 @@ $(CTRL)/bunip_ctrl.json: rtl/bunip_ctrl.sv syn/bunip_ctrl.ys $(CTRL)/typical.lib
 
 $(CTRL)/bunip_ctrl.spice: $(CTRL)/bunip_ctrl.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
-	    --top bunip_ctrl --ports "clk rst_n det out_on VDD VSS"
+	    --top bunip_ctrl --ports "clk rst_n det fault out_on VDD VSS"
 
 # the same gates under another name, for benches whose own bunip_ctrl wraps them
 $(CTRL)/bunip_ctrl_gates.spice: $(CTRL)/bunip_ctrl.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
-	    --top bunip_ctrl --name bunip_ctrl_gates --ports "clk rst_n det out_on VDD VSS"
+	    --top bunip_ctrl --name bunip_ctrl_gates --ports "clk rst_n det fault out_on VDD VSS"
 
 # ngspice's vlnggen names the library after the first .v file and refuses
 # to run where an inputs.h lies, so it runs in a folder of its own.
@@ -71,8 +71,8 @@ check: test
 	    echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # whole channel at typical, switching sequence
-channel: ctrl
-	signoff sim signoff/bunip.toml channel --corner tt
+channel: ctrl gds
+	signoff sim signoff/bunip.toml channel --corner tt -j 1
 
 # logic bench and reset test in Icarus, stock flow of the controller
 logic:
@@ -90,7 +90,7 @@ clean:
 
 .PHONY: crossings crossing-runs mismatch model-records
 
-RECORD_JOBS   ?= 4
+RECORD_JOBS   ?= 1
 CROSSINGS_OUT ?= build/crossings
 MISMATCH_OUT  ?= build/mismatch
 MODEL_OUT     ?= build/model
@@ -179,7 +179,7 @@ PLOT_LOGS  := $(PLOT_RUNS:%=$(PLOTS_OUT)/%.txt)
 
 plots: ctrl gds $(PLOT_VENV)/bin/python
 	rm -rf $(PLOTS_OUT)
-	$(MAKE) --no-print-directory -j 2 plot-runs
+	$(MAKE) --no-print-directory -j $(RECORD_JOBS) plot-runs
 	$(PLOT_VENV)/bin/python scripts/plots.py $(PLOTS_OUT) doc
 
 plot-runs: $(PLOT_LOGS)

@@ -4,18 +4,19 @@
 * ngspice steps across the self-timed clock's edges, where the kit's flops
 * settle either way, so the long channel benches run the controller's RTL in
 * Verilator through d_cosim. The input vector is given most significant bit
-* first: det, rst_n, clk.
+* first: fault, det, rst_n, clk.
 
-.subckt bunip_ctrl clk rst_n det out_on VDD VSS
+.subckt bunip_ctrl clk rst_n det fault out_on VDD VSS
 
 * flop pin loads
-* Typical Liberty: CLK 1.788 fF on each of 14 dfrtp_1 gives 25.0 fF, and
-* DET drives the D pin of one dfrtp_1, 1.977 fF.
-cclk   clk VSS 25f
-cdet   det VSS 2f
+* Typical Liberty: CLK 1.788 fF on each of 18 dfrtp_1 gives 32.2 fF, and
+* DET and FAULT each drive the D pin of one dfrtp_1, 1.977 fF.
+cclk   clk   VSS 32f
+cdet   det   VSS 2f
+cfault fault VSS 2f
 
-aadc   [clk rst_n det] [clk_d rst_d det_d] ctrl_in
-alogic [det_d rst_d clk_d] [on_d] ctrl_logic
+aadc   [clk rst_n det fault] [clk_d rst_d det_d fault_d] ctrl_in
+alogic [fault_d det_d rst_d clk_d] [on_d] ctrl_logic
 adac   [on_d] [on_a] ctrl_out
 
 * output buffer, kit cell as drawn

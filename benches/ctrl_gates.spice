@@ -7,17 +7,17 @@
 
 .include ../build/ctrl/bunip_ctrl_gates.spice
 
-.subckt bunip_ctrl clk rst_n det out_on VDD VSS
+.subckt bunip_ctrl clk rst_n det fault out_on VDD VSS
 
 * clock bridge
 aclk_in  [clk]   [clk_d]    clock_in
 aclk_out [clk_d] [clk_edge] clock_out
-cpin     clk     VSS        25f  $ CLK pins of the 14 flops, 14 x 1.79 fF
+cpin     clk     VSS        32f  $ CLK pins of the 18 flops, 18 x 1.79 fF
 
 * supply sense
 vsense VDD vdd_logic 0
 
-xgates clk_edge rst_n det out_on vdd_logic VSS bunip_ctrl_gates
+xgates clk_edge rst_n det fault out_on vdd_logic VSS bunip_ctrl_gates
 
 .model clock_in  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model clock_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)

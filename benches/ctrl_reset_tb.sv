@@ -21,12 +21,14 @@ module ctrl_reset_tb;
     logic clk   = 1'b0;
     logic rst_n = 1'b1;
     logic det   = 1'b1;
+    logic fault = 1'b0;
     logic out_on;
 
     bunip_ctrl dut (
         .clk    (clk),
         .rst_n  (rst_n),
         .det    (det),
+        .fault  (fault),
         .out_on (out_on)
     );
 

@@ -39,24 +39,21 @@ set num_threads=1
 save i(vloop) v(xdut.clk)
 
 * from rest at Q 3
-* Blanking ends at the 128th clock edge after reset and the output register
-* takes one more, so the 129th edge bounds it at whatever clock this corner
-* runs. The run allows a clock down to 26 kHz. A failed measure leaves its
-* sentinel.
+* The tank never starts, so blanking runs to its timeout of 384 clock
+* edges, 14.8 ms at a 26 kHz clock, and the output then turns on. The run
+* stops at that edge. The 129th clock edge is where blanking would end for a
+* tank that had started, and the step case below is placed after it. A
+* failed measure leaves its sentinel.
 let t_blank = 1
-let i_rest = 0
-tran 0.1u 5.6m 0 0.5u uic
+let t_on = 1
+stop when i(vloop) > 1.5m
+tran 0.1u 15.5m 0 0.5u uic
+delete all
 meas tran t_blank when v(xdut.clk)=0.9 rise=129 td=202u
-let rest_on = 0
-if t_blank lt 5.2m
-  let window_start = t_blank + 0.1m
-  let window_end = t_blank + 0.4m
-  meas tran i_rest avg i(vloop) from=$&window_start to=$&window_end
-  let rest_on = i_rest gt 1.2m
-else
-  echo "damped: blanking did not end by 5.2 ms"
-end
-print t_blank rest_on
+meas tran t_on when i(vloop)=1.2m rise=1 td=0.3m
+let rest_on = (t_on gt t_blank) and (t_on lt 15.5m)
+let t_on_ms = 1000 * t_on
+print t_blank t_on_ms rest_on
 
 * step from Q 40 to Q 3 after blanking, on within 40 cycles
 * The times go into shell variables, because the second run starts a plot

@@ -14,6 +14,7 @@ module channel_model #(
     parameter real CLOCK_HZ = 40.0e3
 ) (
     input  logic rst_n,
+    input  logic fault,
     input  real  rp_ohm,
     input  real  amp_force_v,
     output logic det,
@@ -41,6 +42,7 @@ module channel_model #(
 
     bunip_model model (
         .rst_n            (rst_n),
+        .fault            (fault),
         .rp_ohm           (rp_ohm),
         .amp_force_v      (amp_force_v),
         .v_lev            (V_LEV),
@@ -100,8 +102,9 @@ module logic_scenario #(
     localparam real RP_Q40_OHM   = 50.4e3;
     localparam real RP_Q13_OHM   = 16.4e3;
     localparam real SWITCH_NS    = 40.0 / 20.05e3 * 1.0e9;
-    localparam int  BLANK_CYCLES = 128;
-    localparam int  LATE_CYCLES  = 4;
+    localparam int  BLANK_CYCLES   = 128;
+    localparam int  TIMEOUT_CYCLES = 384;
+    localparam int  LATE_CYCLES    = 4;
     localparam int  HOLD_CYCLES  = 4;
     localparam int  QUIET_CYCLES = 10;
 
@@ -118,8 +121,19 @@ module logic_scenario #(
     logic dead_det, dead_clk, dead_on;
     logic dead_done  = 1'b0;
 
+    logic late_rst_n = 1'b0;
+    real  late_force = 0.0;
+    logic late_det, late_clk, late_on;
+    logic late_done  = 1'b0;
+
+    logic coil_rst_n = 1'b0;
+    logic coil_fault = 1'b1;
+    logic coil_det, coil_clk, coil_on;
+    logic coil_done  = 1'b0;
+
     channel_model #(.CLOCK_HZ(CLOCK_HZ)) running (
         .rst_n       (running_rst_n),
+        .fault       (1'b0),
         .rp_ohm      (running_rp),
         .amp_force_v (running_force),
         .det         (running_det),
@@ -129,11 +143,32 @@ module logic_scenario #(
 
     channel_model #(.CLOCK_HZ(CLOCK_HZ)) dead (
         .rst_n       (dead_rst_n),
+        .fault       (1'b0),
         .rp_ohm      (RP_Q40_OHM),
         .amp_force_v (0.0),
         .det         (dead_det),
         .clk         (dead_clk),
         .out_on      (dead_on)
+    );
+
+    channel_model #(.CLOCK_HZ(CLOCK_HZ)) late (
+        .rst_n       (late_rst_n),
+        .fault       (1'b0),
+        .rp_ohm      (RP_Q40_OHM),
+        .amp_force_v (late_force),
+        .det         (late_det),
+        .clk         (late_clk),
+        .out_on      (late_on)
+    );
+
+    channel_model #(.CLOCK_HZ(CLOCK_HZ)) coil (
+        .rst_n       (coil_rst_n),
+        .fault       (coil_fault),
+        .rp_ohm      (RP_Q40_OHM),
+        .amp_force_v (-1.0),
+        .det         (coil_det),
+        .clk         (coil_clk),
+        .out_on      (coil_on)
     );
 
     task automatic report(input string name, input logic ok, input string detail);
@@ -252,13 +287,20 @@ module logic_scenario #(
                running.changes == baseline && running_on === 1'b0 && running_det === 1'b1,
                $sformatf("det %b", running_det));
 
-        #(LATE_CYCLES * PERIOD_NS);
-        report("on after the restarted blanking",
+        // The target keeps det high, so the restarted blanking runs to its
+        // timeout rather than ending at the minimum.
+        #((TIMEOUT_CYCLES - BLANK_CYCLES - 1) * PERIOD_NS);
+        report("blanking held while the tank reads damped",
+               running.changes == baseline && running_on === 1'b0,
+               $sformatf("output %b", running_on));
+
+        #((LATE_CYCLES + 1) * PERIOD_NS);
+        report("on after the restarted blanking's timeout",
                running.changes == baseline + 1 && running_on === 1'b1,
                $sformatf("on %0.1f cycles after release",
                          (running.rise_ns - release_ns) / PERIOD_NS));
 
-        wait (dead_done);
+        wait (dead_done && late_done && coil_done);
         done = 1'b1;
     end
 
@@ -275,17 +317,81 @@ module logic_scenario #(
         dead_rst_n      = 1'b1;
         dead_release_ns = $realtime;
         dead_baseline     = dead.changes;
-        #(BLANK_CYCLES * PERIOD_NS);
+        #((TIMEOUT_CYCLES - 1) * PERIOD_NS);
         report("blanking with a dead oscillator",
                dead.changes == dead_baseline && dead_on === 1'b0 && dead_det === 1'b1,
                $sformatf("det %b", dead_det));
 
-        #(LATE_CYCLES * PERIOD_NS);
-        report("dead oscillator on after blanking",
+        #((LATE_CYCLES + 1) * PERIOD_NS);
+        report("dead oscillator on after the blanking timeout",
                dead.changes == dead_baseline + 1 && dead_on === 1'b1,
                $sformatf("on %0.1f cycles after release",
                          (dead.rise_ns - dead_release_ns) / PERIOD_NS));
         dead_done = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Tank held at rest past the minimum blanking, as with IREF rising slowly
+    // ------------------------------------------------------------------------
+
+    real late_release_ns;
+    int  late_baseline;
+
+    initial begin
+        #(RESET_NS);
+        @(negedge late_clk);
+        late_rst_n      = 1'b1;
+        late_release_ns = $realtime;
+        late_baseline   = late.changes;
+
+        // The envelope starts from zero when the force is lifted.
+        #((BLANK_CYCLES + 100) * PERIOD_NS);
+        late_force = -1.0;
+        #(4.0 * MS);
+        report("no output pulse while the tank comes up late",
+               late.changes == late_baseline && late_on === 1'b0 && late_det === 1'b0,
+               $sformatf("%0d output edges, det low %0.2f ms after release",
+                         late.changes - late_baseline,
+                         (late.det_fall_ns - late_release_ns) / MS));
+        late_done = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Coil fault flagged from power-up, then cleared
+    // ------------------------------------------------------------------------
+
+    real coil_release_ns, coil_clear_ns;
+    int  coil_baseline;
+
+    initial begin
+        #(RESET_NS);
+        @(negedge coil_clk);
+        coil_rst_n      = 1'b1;
+        coil_release_ns = $realtime;
+        coil_baseline   = coil.changes;
+
+        #((BLANK_CYCLES - 1) * PERIOD_NS);
+        report("blanking with a coil fault",
+               coil.changes == coil_baseline && coil_on === 1'b0,
+               $sformatf("output %b", coil_on));
+
+        #((LATE_CYCLES + 1) * PERIOD_NS);
+        report("coil fault on after the minimum blanking",
+               coil.changes == coil_baseline + 1 && coil_on === 1'b1,
+               $sformatf("on %0.1f cycles after release",
+                         (coil.rise_ns - coil_release_ns) / PERIOD_NS));
+
+        // The tank runs at Q 40 under the fault, so clearing it turns the
+        // output off after the synchroniser and the debounce.
+        @(negedge coil_clk);
+        coil_fault    = 1'b0;
+        coil_clear_ns = $realtime;
+        #((2 + HOLD_CYCLES + LATE_CYCLES) * PERIOD_NS);
+        report("off once the coil fault clears",
+               coil.changes == coil_baseline + 2 && coil_on === 1'b0,
+               $sformatf("off %0.1f cycles after the fault cleared",
+                         (coil.fall_ns - coil_clear_ns) / PERIOD_NS));
+        coil_done = 1'b1;
     end
 
 endmodule

@@ -11,9 +11,10 @@ set period 10000.0
 create_clock -name clk -period $period [get_ports clk]
 
 # ports
-# det and rst_n come from the comparator and the power-on reset, neither
-# of which is timed to the clock. det passes a two-flop synchroniser.
-set_input_delay  [expr {0.2 * $period}] -clock clk [get_ports {det rst_n}]
+# det, fault and rst_n come from the comparator, the coil guard and the
+# power-on reset, none of which is timed to the clock. det and fault each
+# pass a two-flop synchroniser.
+set_input_delay  [expr {0.2 * $period}] -clock clk [get_ports {det fault rst_n}]
 set_output_delay [expr {0.2 * $period}] -clock clk [get_ports out_on]
 
 # derate

@@ -8,6 +8,7 @@ module bunip_model #(
     parameter real STEP_NS = 500.0
 ) (
     input  logic rst_n,
+    input  logic fault,
     input  real  rp_ohm,
     input  real  amp_force_v,
     input  real  v_lev,
@@ -134,6 +135,7 @@ module bunip_model #(
         .clk    (clk),
         .rst_n  (rst_n),
         .det    (det),
+        .fault  (fault),
         .out_on (out_on)
     );
 

@@ -99,7 +99,8 @@ def simulate(root, sources, top, work):
     for path in paths:
         if not path.is_file():
             raise LogicError(f"missing source {path}")
-    image = Path(work) / f"{top}.vvp"
+    # vvp runs inside the work folder, so the image path must not be relative.
+    image = Path(work).resolve() / f"{top}.vvp"
 
     try:
         compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)]

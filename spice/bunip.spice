@@ -20,7 +20,7 @@ xtaps   VDD VSS LEV VB DET TAP                              bunip_taps
 xfilter VSS RECT FILT                                       bunip_filter
 xcomp   VDD VSS FILT REPL DET IBCOMP                        bunip_comp
 xclk    VDD VSS CLK IBCLK                                   bunip_clk
-xctrl   CLK RST_N DET OUT_ON VDD VSS                        bunip_ctrl
+xctrl   CLK RST_N DET FAULT OUT_ON VDD VSS                  bunip_ctrl
 xout    VDD VDDO VSS OUT OUT_ON IBOUT                       bunip_out
 
 * wiring between blocks

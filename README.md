@@ -173,7 +173,26 @@ stab bench was also run at the four crossings with the rectifier extracted
 and its lowest margin was 47.7 deg (replica follower, ff, 1.62 V, 105 C,
 passives low).
 
-## 4. Use
+## 4. Set-up
+
+The project runs on a Linux machine that has the tools of section 5 on its
+path. The settings below are read from the environment, with the defaults
+shown.
+
+| variable | default | used for |
+|----------|---------|----------|
+| `PDK_ROOT` | `/opt/pdk` | sky130A models, kit cells and Liberty |
+| `FLOW_HOME` | `/opt/orfs/flow` | OpenROAD flow scripts (`make flow`) |
+| `PYTHON_EXE` | `python3` | a Python with the klayout module, for the layout script |
+
+`.ci/run` installs make, patch, coreutils and g++ from Debian's packages where
+they are missing, checks that ngspice, Yosys, Verilator, Icarus, OpenROAD,
+KLayout, signoff and Python 3 are on the path, sets `PDK_ROOT`, `FLOW_HOME`,
+`TMPDIR` and `HOME` when they are unset, and runs `make clean` and
+`make check`. Every target builds what it needs (the controller's netlist and
+the rectifier's GDS) in `build/`, so it runs from a fresh clone.
+
+## 5. Use
 
 The whole channel runs at typical and prints its switching sequence (times and
 cycle counts of the output edges, and the loop current before and after each
@@ -181,30 +200,38 @@ target step) with
 
     make channel
 
+The controller's self-checking logic bench around the channel model and its
+reset test run in Icarus with
+
+    make logic
+
 The project's tests and the sign-off of every configuration in `signoff/` run
 with
 
     make check
 
 This builds the logic netlist and the rectifier's GDS, runs the unit tests of
-the project's own scripts, runs `signoff run` on each configuration and prints
-`signoff/pending`. It is the command that CI (`.ci/run`) runs.
+the project's own scripts (one of which runs `make channel` and `make logic` in
+a fresh clone of the committed tree), runs `signoff run` on each configuration
+and prints `signoff/pending`. It is the command that CI (`.ci/run`) runs.
 
-The records that are too long for CI are make targets, and each writes its
-document.
+The records that are too long for CI are make targets. Each runs one
+simulation at a time unless `RECORD_JOBS=N` is given, and the files that it
+rewrites are listed below. Files under `doc/` are tracked, so a record target
+changes the working tree.
 
-| target | runs | writes |
-|--------|------|--------|
-| `make crossings` | each block's shortest bench at the four crossing corners of `signoff/crossings/bunip.toml` | `doc/crossings.rst` |
-| `make mismatch` | the trip bench with 100 samples at tt and 30 at ss_cold | `doc/mismatch.rst` |
-| `make model-records` | the model bench at tt, then the model alone on a slow target approach and on LEV from 200 to 400 mV | `doc/model_records.rst` |
-| `make plots` | the plot benches of `signoff/plots/bunip.toml` (matplotlib and numpy in a virtual environment under `build/`) | `doc/plot_*.png` |
-| `make clock-steps` | the smallest case of ngspice's step control on the self-timed clock, without and with the clock bridge | `build/cases/` |
-| `make characteristics` | nothing; it reads the values of the last `make check` | `doc/characteristics.rst`, the datasheet's table |
-| `make layout-png` | a picture of each drawn leaf from its GDS | `doc/bunip_rect_*.png` |
-| `make logic`, `make flow` | the logic bench and reset test, and the stock flow, outside signoff | `build/logic`, `build/flow` |
+| target | runs | rewrites |
+|--------|------|----------|
+| `make crossings` | each block's shortest bench at the four crossing corners of `signoff/crossings/bunip.toml` | `doc/crossings.rst` (tracked) |
+| `make mismatch` | the trip bench with 100 samples at tt and 30 at ss_cold | `doc/mismatch.rst` (tracked) |
+| `make model-records` | the model bench at tt, then the model alone on a slow target approach and on LEV from 200 to 400 mV | `doc/model_records.rst` (tracked) |
+| `make plots` | the plot benches of `signoff/plots/bunip.toml` (matplotlib and numpy in a virtual environment under `build/`) | `doc/plot_*.png` (tracked) |
+| `make characteristics` | nothing; it reads the values of the last `make check` | `doc/characteristics.rst` (tracked), the datasheet's table |
+| `make layout-png` | a picture of each drawn cell from its GDS | `doc/bunip_rect*.png` (tracked) |
+| `make clock-steps` | the smallest case of ngspice's step control on the self-timed clock, without and with the clock bridge | `build/cases/` only |
+| `make flow` | the stock flow of the controller, outside signoff | `build/flow` only |
 
-## 5. Tools
+## 6. Tools
 
 | tool | use |
 |------|-----|
