@@ -2,7 +2,7 @@
 * bunip_bias.spice         bias mirrors, VB reference and VB buffer
 * ============================================================================
 
-.subckt bunip_bias VDD VSS IREF VB IOSC IBOSC IBRECT IBCOMP IBCLK IBOUT
+.subckt bunip_bias VDD VSS IREF VB IOSC IBOSC IBRECT IBCOMP IBCLK IBOUT IBGUARD
 
 * ----------------------------------------------------------------------------
 * Mirrors
@@ -65,20 +65,24 @@ xbout17   bout_c     IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8  
 xbout18   bout_c     IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbout19   bout_c     IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbout20   bout_c     IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbguard1  bguard_c   IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bias cascodes
 * The consumer diodes hold these ports 0.5 to 0.9 V above the reference drain,
-* so each port is cascoded from VB and its unit drains sit within 0.1 V of the
-* reference drain. Note that these biases stay off until VB is up.
-xcbosc    IBOSC      VB         bosc_c    VSS  sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA per square
-xcbrect   IBRECT     VB         brect_c   VSS  sky130_fd_pr__nfet_01v8     w=16  l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcbcomp   IBCOMP     VB         bcomp_c   VSS  sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcbclk    IBCLK      VB         bclk_c    VSS  sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcbout    IBOUT      VB         bout_c    VSS  sky130_fd_pr__nfet_01v8     w=80  l=1   ad=23.2 as=23.2 pd=160.58 ps=160.58
+* so each port is cascoded and its unit drains sit within 0.1 V of the
+* reference drain. The gates take vref rather than VB, because a coil shorted
+* to ground pulls VB down and would turn off every bias with it.
+xcbosc    IBOSC      vref       bosc_c    VSS  sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA per square
+xcbrect   IBRECT     vref       brect_c   VSS  sky130_fd_pr__nfet_01v8     w=16  l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcbcomp   IBCOMP     vref       bcomp_c   VSS  sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcbclk    IBCLK      vref       bclk_c    VSS  sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcbout    IBOUT      vref       bout_c    VSS  sky130_fd_pr__nfet_01v8     w=80  l=1   ad=23.2 as=23.2 pd=160.58 ps=160.58
+xcbguard  IBGUARD    vref       bguard_c  VSS  sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * internal sinks
 xsinkp1   pref       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail1    tail       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsinkl1   plim       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpull1    VB         IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, above the 1 uA tap current
 xpull2    VB         IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -88,6 +92,7 @@ xpull2    VB         IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8  
 
 * PMOS reference
 xpref     pref       pref       VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=16  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA per square, 0.6% current match
+xplim     plim       plim       VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA at low overdrive for xlim
 xpsrc     vref       pref       VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=16  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VB reference
@@ -106,9 +111,14 @@ xloadd    amp_diode  amp_diode  VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=2  
 xloado    amp_out    amp_diode  VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output stage and compensation
-xout      VB         amp_out    VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=48  l=1   ad=13.92 as=13.92 pd=96.58 ps=96.58 $ moderate inversion, gm 0.15 mS at 11 uA
-xrz       amp_out    comp_mid   VSS            sky130_fd_pr__res_high_po w=0.35 l=19 $ zero near 3 MHz, above the output pole
-xcc       comp_mid   VB                        sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ Miller, about 4 pF, crossover near 0.4 MHz
+* xlim caps what VB can source near 50 uA, so a coil shorted to ground cannot
+* draw milliamps. It sits in triode at the normal 11 uA and degenerates xout,
+* and its gate runs at low overdrive from xplim to keep that small. xrz is
+* sized for the degenerated stage and puts the zero near the crossover.
+xlim      out_src    plim       VDD       VDD  sky130_fd_pr__pfet_01v8_lvt w=40  l=1   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 times xplim's W/L, 33 mV drop at 11 uA
+xout      VB         amp_out    out_src   VDD  sky130_fd_pr__pfet_01v8_lvt w=48  l=1   ad=13.92 as=13.92 pd=96.58 ps=96.58 $ moderate inversion, gm 0.15 mS at 11 uA
+xrz       amp_out    comp_mid   VSS            sky130_fd_pr__res_high_po w=0.35 l=90 $ 85 kohm, zero near 0.5 MHz
+xcc       comp_mid   VB                        sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ Miller, about 4 pF, crossover near 0.55 MHz
 
 * wiring
 cw_iref   IREF       VSS        50f $ wire estimate
