@@ -10,24 +10,27 @@
 .include bunip_comp.spice
 .include bunip_clk.spice
 .include bunip_out.spice
+.include bunip_guard.spice
 
 .subckt bunip VDD VDDO VSS IREF LEV VB LC FB RST_N OUT
 
-xbias   VDD VSS IREF VB IOSC IBOSC IBRECT IBCOMP IBCLK IBOUT bunip_bias
-xosc    VDD VSS LC FB VB IOSC IBOSC                         bunip_osc
-xrect   VDD VSS LC VB TAP RECT REPL IBRECT                  bunip_rect
-xtaps   VDD VSS LEV VB DET TAP                              bunip_taps
-xfilter VSS RECT FILT                                       bunip_filter
-xcomp   VDD VSS FILT REPL DET IBCOMP                        bunip_comp
-xclk    VDD VSS CLK IBCLK                                   bunip_clk
-xctrl   CLK RST_N DET OUT_ON VDD VSS                        bunip_ctrl
-xout    VDD VDDO VSS OUT OUT_ON IBOUT                       bunip_out
+xbias   VDD VSS IREF VB IOSC IBOSC IBRECT IBCOMP IBCLK IBOUT IBGUARD bunip_bias
+xosc    VDD VSS LC FB VB IOSC IBOSC                              bunip_osc
+xrect   VDD VSS LC VB TAP RECT REPL IBRECT                       bunip_rect
+xtaps   VDD VSS LEV VB DET TAP                                   bunip_taps
+xfilter VSS RECT FILT                                            bunip_filter
+xcomp   VDD VSS FILT REPL DET IBCOMP                             bunip_comp
+xclk    VDD VSS CLK IBCLK                                        bunip_clk
+xctrl   CLK RST_N DET OUT_ON VDD VSS                             bunip_ctrl
+xout    VDD VDDO VSS OUT OUT_ON IBOUT                            bunip_out
+xguard  VDD VSS LC VB IBGUARD FAULT                              bunip_guard
 
 * wiring between blocks
-cw_lc   LC   VSS 100f  $ wire estimate, pad to driver and rectifier
-cw_fb   FB   VSS 60f   $ wire estimate, pad to preamplifier
-cw_vb   VB   VSS 150f  $ wire estimate, VB spans every analog block
-cw_det  DET  VSS 40f   $ wire estimate, comparator to taps and logic
-cw_on   OUT_ON VSS 30f $ wire estimate, logic to output stage
+cw_lc    LC     VSS 100f  $ wire estimate, pad to driver and rectifier
+cw_fb    FB     VSS 60f   $ wire estimate, pad to preamplifier
+cw_vb    VB     VSS 150f  $ wire estimate, VB spans every analog block
+cw_det   DET    VSS 40f   $ wire estimate, comparator to taps and logic
+cw_on    OUT_ON VSS 30f   $ wire estimate, logic to output stage
+cw_fault FAULT  VSS 30f   $ wire estimate, guard to logic
 
 .ends bunip
