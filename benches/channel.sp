@@ -32,7 +32,7 @@ xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 
 .control
 set num_threads=1
-save v(lc) v(vb) i(vloop) v(xdut.det) v(xdut.out_on) v(xdut.filt) v(xdut.repl)
+save v(lc) v(vb) i(vloop) v(xdut.det) v(xdut.out_on) v(xdut.filt) v(xdut.repl) v(xdut.fault)
 tran 0.1u 11.5m 0 0.5u uic
 
 * off through start-up, on after Q 13, off after Q 40
@@ -47,6 +47,13 @@ meas tran t_off when i(vloop)=1.2m fall=1 td=9m
 let on_cycles = (t_on - 6m) * 20.05k
 let off_cycles = (t_off - 9m) * 20.05k
 print switch_ok on_cycles off_cycles
+
+* highest FAULT level once VB is up, so that a false flag shows
+let fault_max_v = 1e30
+meas tran fault_max_v max v(xdut.fault) from=1m to=11.5m
+if fault_max_v lt 1e29
+  print fault_max_v
+end
 .endc
 
 .end

@@ -36,7 +36,7 @@ xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 
 .control
 set num_threads=1
-save i(vloop) v(xdut.clk)
+save i(vloop) v(xdut.clk) v(xdut.fault)
 
 * from rest at Q 3
 * Blanking ends at the 128th clock edge after reset and the output register
@@ -58,10 +58,16 @@ else
 end
 print t_blank rest_on
 
+* highest FAULT level once VB is up, in this run and the next
+let fault_rest = 1e30
+meas tran fault_rest max v(xdut.fault) from=1m to=5.6m
+set fault_rest = "$&fault_rest"
+
 * step from Q 40 to Q 3 after blanking, on within 40 cycles
 * The times go into shell variables, because the second run starts a plot
 * that does not hold the first one's vectors.
 let step_on = 0
+let fault_max_v = 1e30
 if t_blank lt 5.2m
   let step_at = t_blank + 0.3m
   let stop_at = step_at + 2m
@@ -82,8 +88,17 @@ if t_blank lt 5.2m
   meas tran i_before avg i(vloop) from=$before_start to=$step_at
   meas tran i_step avg i(vloop) from=$after_start to=$after_end
   let step_on = (i_before lt 1.2m) and (i_step gt 1.2m)
+  let fault_step = 1e30
+  meas tran fault_step max v(xdut.fault) from=1m to=$stop_at
+  let fault_max_v = fault_step
+  if $fault_rest gt fault_step
+    let fault_max_v = $fault_rest
+  end
 end
 print step_on
+if fault_max_v lt 1e29
+  print fault_max_v
+end
 .endc
 
 .end
