@@ -210,33 +210,41 @@ bunip_clk, and reset asynchronously by RST_N. Its registers are listed below.
    * - det_meta, det_sync
      - 2
      - two-flop synchroniser of the comparator's decision
-   * - blank_count, blank_done
-     - 8
-     - blanking for 128 clock cycles after reset
+   * - fault_meta, fault_sync
+     - 2
+     - two-flop synchroniser of the coil guard's flag
    * - hold_count, det_held
      - 3
-     - debounce, a change of det must hold for 4 cycles
+     - debounce of det or fault, a change must hold for 4 cycles
+   * - blank_count, blank_done
+     - 10
+     - blanking after reset, at least 128 and at most 384 clock cycles
    * - out_on
      - 1
      - output register, reset asynchronously to off
 
-The output stays off for 128 clock cycles after reset while the tank starts
-from rest, whatever det says. Blanking ended 3.34 ms after reset in the
-damped bench and 3.33 ms in the gates bench of the sign-off run of section 4
-(tt, rectifier extracted). After blanking, out_on follows det once it has
-held for 4 cycles. A tank that never starts reads as damped, so the output
-turns on when blanking ends. The clock ran at 39.4 kHz at tt in that run
-(schematic), and at 28.7 to 54.7 kHz over the corners and crossings of
-``make crossings`` (``doc/crossings.rst``, schematic).
+After reset the output stays off for at least 128 clock cycles while the
+tank starts from rest. Blanking then ends at the first clock edge at which
+the debounced decision reads undamped, or a coil fault is flagged, and at the
+latest after 384 cycles. A tank that comes up late, as it does while IREF is
+still rising, therefore never gives an output pulse, and a tank that never
+starts (a heavy target at power-up) reads as damped when the timeout ends
+blanking, 9.65 ms after power-up in the damped bench at tt. After blanking,
+out_on follows the debounced decision, which is det or the coil guard's
+fault flag held for 4 cycles. The clock ran at 39.4 kHz at tt in the
+sign-off run of section 4 (schematic), and at 28.7 to 54.7 kHz over the
+corners and crossings of ``make crossings`` (``doc/crossings.rst``,
+schematic), so the timeout lies between 7.0 ms and 13.4 ms.
 
 The logic has a self-checking testbench around the real-number model
 (blanking, target arrival and departure, det chatter, reset during
-operation, a dead oscillator, at 28.7, 40 and 54.7 kHz) and a reset test in
-Icarus that counts unknown values of out_on on a 1 ns grid, both run by the
-``logic`` bench. The kit's stock OpenROAD flow places and routes it on
-sky130hd with a 10 us clock constraint, a 5% derate and slow (ss, 100 C,
-1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners (``flow/``). The figures
-of both are rows of section 4.
+operation, a dead oscillator, a tank held at rest past the minimum
+blanking, a coil fault from power-up and its clearing, at 28.7, 40 and
+54.7 kHz) and a reset test in Icarus that counts unknown values of out_on on
+a 1 ns grid, both run by the ``logic`` bench. The kit's stock OpenROAD flow
+places and routes it on sky130hd with a 10 us clock constraint, a 5% derate
+and slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
+(``flow/``). The figures of both are rows of section 4.
 
 8. Layout
 =========
