@@ -13,5 +13,7 @@ asserts FAULT (high) when it falls below. The average is taken through
 reference diode with a shorter drop, so it does not need VB. Both the open
 and the shorted coil now raise FAULT at tt, ss_cold and ff_hot, and FAULT
 stays low in the channel and damped benches at tt.
-FAULT is an internal net of bunip until the controller takes it and forces
-the output to its on level.
+
+The controller takes FAULT through a two-flop synchroniser into its
+debounce, where it reads as a damped tank, and ends blanking at the 128th
+clock edge, so the output turns on (coil_open_safe and coil_short_safe).
