@@ -13,7 +13,7 @@ vlev  levs  vb   0.3
 rlev  levs  lev  1k
 
 xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout bunip_bias
-xosc    vdd 0 lc fb vb iosc ibosc bunip_osc
+xosc    vdd 0 lc fb vb det iosc ibosc bunip_osc
 xtank   lc fb vb 0 bench_tank
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
 xtaps   vdd 0 lev vb det tap bunip_taps

@@ -508,14 +508,14 @@ wrdata filter.txt response
 """
 
 # Oscillator from rest at Q 40 with the rectifier and filter as loads and
-# the top level's pin wiring.
+# the top level's pin wiring. DET is held low, as it is once the tank runs.
 OSC_DECK = SUPPLIES + """\
 .include "{fixture}"
 vtap    taps    vb      127m
 rtap    taps    tap     100k
 
 xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout bunip_bias
-xosc    vdd 0 lc fb vb iosc ibosc bunip_osc
+xosc    vdd 0 lc fb vb 0 iosc ibosc bunip_osc
 xtank   lc fb vb 0 bench_tank
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
 xfilter 0 rect filt bunip_filter
@@ -538,8 +538,8 @@ print tend tail_v
 """
 
 # The chip's own load on LC is read from the conductance at LC with the
-# driver pair balanced and no tank, because the oscillator's operating
-# point cannot be probed between blocks.
+# driver pair balanced, DET low and no tank, because the oscillator's
+# operating point cannot be probed between blocks.
 LOAD_DECK = """\
 vdd     vdd     0       {{vdd}}
 iref    vdd     iref    10u
@@ -551,7 +551,7 @@ vlc     lcs     vb      dc 50m ac 1
 rlc     lcs     lc      1k
 
 xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout bunip_bias
-xosc    vdd 0 lc fb vb iosc ibosc bunip_osc
+xosc    vdd 0 lc fb vb 0 iosc ibosc bunip_osc
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
 xfilter 0 rect filt bunip_filter
 cw_lc   lc      0       100f

@@ -14,7 +14,7 @@
 .subckt bunip VDD VDDO VSS IREF LEV VB LC FB RST_N OUT
 
 xbias   VDD VSS IREF VB IOSC IBOSC IBRECT IBCOMP IBCLK IBOUT bunip_bias
-xosc    VDD VSS LC FB VB IOSC IBOSC                         bunip_osc
+xosc    VDD VSS LC FB VB DET IOSC IBOSC                     bunip_osc
 xrect   VDD VSS LC VB TAP RECT REPL IBRECT                  bunip_rect
 xtaps   VDD VSS LEV VB DET TAP                              bunip_taps
 xfilter VSS RECT FILT                                       bunip_filter
@@ -27,7 +27,7 @@ xout    VDD VDDO VSS OUT OUT_ON IBOUT                       bunip_out
 cw_lc   LC   VSS 100f  $ wire estimate, pad to driver and rectifier
 cw_fb   FB   VSS 60f   $ wire estimate, pad to preamplifier
 cw_vb   VB   VSS 150f  $ wire estimate, VB spans every analog block
-cw_det  DET  VSS 40f   $ wire estimate, comparator to taps and logic
+cw_det  DET  VSS 70f   $ wire estimate, comparator to taps, logic and oscillator
 cw_on   OUT_ON VSS 30f $ wire estimate, logic to output stage
 
 .ends bunip
