@@ -41,16 +41,16 @@ $(CTRL)/bunip_ctrl_cosim.so: sim/bunip_ctrl_cosim.v rtl/bunip_ctrl.sv
 	test -f $(CTRL)/cosim/bunip_ctrl_cosim.so
 	cp $(CTRL)/cosim/bunip_ctrl_cosim.so $@
 
-# drawn rectifier leaves, one GDS a leaf
-RECT_LEAVES := bunip_rect_core bunip_rect_famp bunip_rect_iamp bunip_rect_cmp \
-               bunip_rect_res
+# drawn rectifier, one GDS a cell; the parent's GDS holds the leaves too
+RECT_CELLS := bunip_rect bunip_rect_core bunip_rect_famp bunip_rect_iamp bunip_rect_cmp \
+              bunip_rect_res
 
-gds: $(RECT_LEAVES:%=$(GDS)/%.gds)
+gds: $(RECT_CELLS:%=$(GDS)/%.gds)
 
-$(RECT_LEAVES:%=$(GDS)/%.gds) &: layout/bunip_rect.py
+$(RECT_CELLS:%=$(GDS)/%.gds) &: layout/bunip_rect.py
 	$(PYTHON_EXE) layout/bunip_rect.py $(GDS)
 
-layout-png: $(RECT_LEAVES:%=doc/%.png)
+layout-png: $(RECT_CELLS:%=doc/%.png)
 
 doc/%.png: $(GDS)/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# bunip_rect.py             rectifier leaf layouts, one GDS a leaf
+# bunip_rect.py             rectifier layouts, one GDS a cell
 # ============================================================================
 
 import os
@@ -108,6 +108,17 @@ BIAS_PC_L          = 20.0
 BIAS_PO_W          = 10.0
 BIAS_PO_L          = 4.0
 
+# parent floorplan and wiring
+PARENT_LINE        = 0.3     # metal 2 to 4 between the leaves
+PARENT_PITCH       = 0.8     # columns and tracks between the leaves
+PARENT_MARGIN      = 0.8     # leaf edge to the first column or track
+RES_IAMP_GAP       = 2.0     # holds the SUM and INV hops
+IAMP_FAMP_GAP      = 1.5
+CORE_FAMP_GAP      = 1.5
+SUM_HOP            = 0.5     # resistor leaf's top edge to the SUM and INV vias
+INV_HOP            = 1.3
+INV_STEP           = 1.0     # INV's via stack right of its lane
+
 
 # ----------------------------------------------------------------------------
 # SKY130 layers and the rules the primitives are built on
@@ -136,6 +147,7 @@ NPC       = (95, 20)
 LVTN      = (125, 44)
 MET1_TEXT = (68, 5)
 MET2_TEXT = (69, 5)
+MET4_TEXT = (71, 5)
 
 GRID          = 0.005
 CONTACT       = 0.17       # licon and mcon
@@ -451,12 +463,12 @@ def lvt_cover(canvas, left, bottom, right, top):
                 right + LVT_ENCLOSURE, top + LVT_ENCLOSURE)
 
 
-def sink_terminals(wiring, terminals, nets, region, rail):
-    """NMOS finger above the ring: rail diffusions down to it, the rest up to region."""
+def sink_terminals(wiring, terminals, nets, region, rail, rail_y=TAP_WIDTH / 2):
+    """NMOS finger above a tap: rail diffusions down to it, the rest up to region."""
     for side, net in zip(("left", "gate", "right"), nets):
         box = terminals[side]
         if net == rail:
-            wiring.canvas.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
+            wiring.canvas.rect(MET1, box.left, rail_y, box.right, box.top)
         else:
             wiring.terminal(region, net, box, True)
 
@@ -535,6 +547,15 @@ class Wiring:
                 labelled.add(net)
                 port(self.canvas, net, MET2_TEXT, min(xs), y)
 
+    def exit(self, region, net, edge):
+        """Carries a drawn track on to the cell's edge; returns where it ends."""
+        y = self.levels[region, net]
+        xs = self.reach[region, net]
+        half = TRACK_WIDTH / 2
+        left, right = (edge, min(xs)) if edge < min(xs) else (max(xs), edge)
+        self.canvas.rect(MET2, left, y - half, right, y + half)
+        return self.canvas.trans * db.DPoint(edge, y)
+
 
 # ----------------------------------------------------------------------------
 # bunip_rect_core
@@ -565,9 +586,17 @@ REPLICA = {
     "w1": "VDD", "w2": "VSS", "w3": "VDD",
 }
 
+CORE_MAIN_EXITS    = ("s1", "s3", "m1", "m3", "m2", "vdd")
+CORE_REPLICA_EXITS = ("s1", "s3", "m1", "m3")
 
-def core_half(canvas, nets, levels, ports):
-    """Main half (x < 0); the replica is the same drawing mirrored."""
+
+def core_half(canvas, nets, levels, ports, exits, leaving, across=()):
+    """Main half (x < 0); the replica is the same drawing mirrored.
+
+    The tracks of the levels in leaving run on to the half's outer edge, and
+    those in across over the other half to the far edge. Where they end goes
+    into exits by net.
+    """
     assert FOLLOWER_ORDER.count("m1") == FOLLOWER_FINGERS
     finger_w = FOLLOWER_W / FOLLOWER_FINGERS
     follower_span = FOLLOWER_L + 2 * SOURCE_DRAIN
@@ -662,10 +691,18 @@ def core_half(canvas, nets, levels, ports):
         shared = level in ("vdd", "nb")
         right = 0 if shared else max(xs)
         track(canvas, levels[level], min(xs), right)
+        if level in across:
+            y, half = levels[level], TRACK_WIDTH / 2
+            canvas.rect(MET2, right, y - half, -levels["edge"], y + half)
+            exits[nets[level]] = canvas.trans * db.DPoint(-levels["edge"], y)
         net = {"nb": "NB", "vdd": "VDD"}.get(level) or nets.get(level)
         if net and net not in ports:
             ports.add(net)
             port(canvas, net, MET2_TEXT, min(xs), levels[level])
+        if level in leaving:
+            y, half = levels[level], TRACK_WIDTH / 2
+            canvas.rect(MET2, levels["edge"], y - half, min(xs), y + half)
+            exits[net] = canvas.trans * db.DPoint(levels["edge"], y)
 
 
 def draw_core(layout):
@@ -691,7 +728,9 @@ def draw_core(layout):
     y += follower.top + ROW_GAP
     levels["upper_tap"] = y
     y += TAP_WIDTH + ROW_GAP
-    for name in ("m1", "m3", "m2", "d1", "d3", "d2"):
+    # RECT lowest and LC highest, so that the parent's columns to the
+    # follower amplifier, the inverting amplifier and the resistors nest
+    for name in ("m3", "m2", "m1", "d1", "d3", "d2"):
         levels[name] = snap(y + TRACK_WIDTH / 2)
         y += TRACK_PITCH
     y += ROW_GAP - TRACK_PITCH + TRACK_WIDTH - switch.bottom
@@ -708,16 +747,23 @@ def draw_core(layout):
     ring = db.DBox(-snap(half_width + RING_GAP + TAP_WIDTH), 0,
                    snap(half_width + RING_GAP + TAP_WIDTH), y + TAP_WIDTH)
     levels["ring_left"] = ring.left + TAP_WIDTH
+    levels["edge"] = ring.left
 
     guard_ring(top, ring)
     for name in ("lower_tap", "upper_tap"):
         tap_strip(top, ring.left, levels[name], ring.right, margin=1.0)
     port(top, "VSS", MET1_TEXT, 0, TAP_WIDTH / 2)
 
-    ports = set()
-    core_half(top, MAIN, levels, ports)
-    core_half(top.moved(db.DTrans(db.DTrans.M90)), REPLICA, levels, ports)
-    return cell
+    # The main tracks leave on the left and the replica's on the right. ON1
+    # and ON2 cross the replica half under the ring to the sign comparator,
+    # which sits right of the core.
+    ports, exits = set(), {}
+    core_half(top, MAIN, levels, ports, exits, CORE_MAIN_EXITS, ("w1", "w2"))
+    core_half(top.moved(db.DTrans(db.DTrans.M90)), REPLICA, levels, ports, exits, CORE_REPLICA_EXITS)
+
+    # NB is reached from below, between the two halves' sinks
+    exits["NB"] = db.DPoint(0, levels["nb"])
+    return cell, exits
 
 
 # ----------------------------------------------------------------------------
@@ -748,6 +794,11 @@ FAMP_SOURCES = [
 ]
 
 FAMP_PORTS = ("vdd", "vss", "inp", "inn", "out", "pb", "nb", "nc")
+
+# ports that the parent reaches at the channel side
+FAMP_EXITS = [("inp", "b", "inp"), ("inn", "b", "inn"), ("out", "a", "out"),
+              ("out_upper", "b", "out"), ("vdd", "b", "vdd"), ("nb", "a", "nb"),
+              ("nc", "a", "nc"), ("pb", "c", "pb")]
 
 
 def draw_famp(layout):
@@ -857,7 +908,8 @@ def draw_famp(layout):
     ring = db.DBox(0, 0, plate.right + MIM_MET3 + RING_GAP + TAP_WIDTH, ring_top + TAP_WIDTH)
     guard_ring(top, ring)
     port(top, "vss", MET1_TEXT, ring.center().x, TAP_WIDTH / 2)
-    return cell
+    exits = {name: wiring.exit(region, net, ring.left) for name, region, net in FAMP_EXITS}
+    return cell, exits
 
 
 # ----------------------------------------------------------------------------
@@ -898,6 +950,10 @@ IAMP_UPPER = IAMP_OUT_SOURCE \
     + [(name, *IAMP_FOLD_NETS[name]) for name in ["sa1", "sb1", "sb1", "sa1"] * 2]
 
 IAMP_PORTS = ("vdd", "vss", "inp", "inn", "out", "pb", "po", "nb", "pc")
+
+# ports that the parent reaches at the channel side
+IAMP_EXITS = [(net, "a", net) for net in ("inn", "inp", "out", "nb", "pb", "pc", "po")] \
+    + [("vdd", "c", "vdd")]
 
 
 def pmos_turned(canvas, trans, w, l):
@@ -1006,7 +1062,8 @@ def draw_iamp(layout):
                    + RING_GAP + TAP_WIDTH, ring_top + TAP_WIDTH)
     guard_ring(top, ring)
     port(top, "vss", MET1_TEXT, ring.center().x, TAP_WIDTH / 2)
-    return cell
+    exits = {name: wiring.exit(region, net, ring.left) for name, region, net in IAMP_EXITS}
+    return cell, exits
 
 # ----------------------------------------------------------------------------
 # bunip_rect_cmp
@@ -1017,8 +1074,10 @@ def draw_iamp(layout):
 # the diffusion beside it would touch.
 CMP_LOWER = [
     ("mt",   "vss",  "nb",  "tail"),
+    ("dummy_left",),
     ("na",   "tail", "inp", "xa"),
     ("nb",   "tail", "inn", "xb"),
+    ("dummy_right",),
     ("ma",   "vss",  "ya",  "ya"),
     ("mb",   "vss",  "ya",  "y"),
     ("i1n",  "vss",  "y",   "p"),
@@ -1047,6 +1106,7 @@ CMP_UPPER = [
 CMP_SIZES = {
     "mt": (CMP_TAIL_W, CMP_TAIL_L),
     "na": (CMP_PAIR_W, CMP_PAIR_L), "nb": (CMP_PAIR_W, CMP_PAIR_L),
+    "dummy_left": (CMP_PAIR_W, CMP_PAIR_L), "dummy_right": (CMP_PAIR_W, CMP_PAIR_L),
     "ma": (CMP_MIRROR_W, CMP_MIRROR_L), "mb": (CMP_MIRROR_W, CMP_MIRROR_L),
     "i1n": (CMP_SLOW_N_W, CMP_SLOW_L), "i1p": (CMP_SLOW_P_W, CMP_SLOW_L),
     "i2n": (CMP_LOGIC_N_W, CMP_LOGIC_L), "i2p": (CMP_LOGIC_P_W, CMP_LOGIC_L),
@@ -1056,6 +1116,10 @@ CMP_SIZES = {
 }
 
 CMP_PORTS = ("vdd", "vss", "inp", "inn", "gp", "gn", "nb")
+
+# ports that the parent reaches at the channel side
+CMP_EXITS = [(net, "b", net) for net in ("inp", "inn", "nb", "vdd")] \
+    + [(net, "c", net) for net in ("gp", "gn")]
 
 
 def cmp_size(name):
@@ -1094,12 +1158,17 @@ def draw_cmp(layout):
     supply_tap = y + ROW_GAP
     upper_bottom = supply_tap + TAP_WIDTH + ROW_GAP + ENDCAP
     upper_top = upper_bottom + max(finger_top(w) for _, w, _ in upper)
-    y = wiring.region("c", ["xa", "xb", "y", "p", "pb", "gn", "gp"], upper_top + ROW_GAP)
+    # gp under gn, in the order of ON1 and ON2 in the core
+    y = wiring.region("c", ["xa", "xb", "y", "p", "pb", "gp", "gn"], upper_top + ROW_GAP)
     ring_top = y + RING_GAP
 
+    # The PMOS row moves right by the pair's dummies, so that every strap
+    # keeps the place that it had against the NMOS row beneath.
+    shift = sum(l + 2 * SOURCE_DRAIN + DEVICE_GAP for name, _, l in lower if name.startswith("dummy"))
     placed_lower, lower_right = fet_row(top, lower, left, lower_bottom, nmos)
-    placed_upper, upper_right = fet_row(top, upper, left, upper_bottom, pmos)
-    lvt_cover(top, left, upper_bottom, upper_right, upper_bottom + max(w for _, w, _ in upper))
+    placed_upper, upper_right = fet_row(top, upper, left + shift, upper_bottom, pmos)
+    lvt_cover(top, left + shift, upper_bottom, upper_right,
+              upper_bottom + max(w for _, w, _ in upper))
 
     # substrate tap under the NMOS row, tied to the ring at its right end
     right = max(lower_right, upper_right)
@@ -1121,6 +1190,11 @@ def draw_cmp(layout):
                                        (CMP_UPPER, placed_upper, "b", "c")):
         for name, *nets in rows:
             terminals = placed[name]
+            if name.startswith("dummy"):
+                # shorted to the ring, so LVS drops it
+                box = terminals["left"] + terminals["right"] + terminals["gate"]
+                top.rect(MET1, box.left, TAP_WIDTH / 2, box.right, box.top)
+                continue
             for side, net in zip(("left", "gate", "right"), nets):
                 box = terminals[side]
                 if net == "vss":
@@ -1139,7 +1213,8 @@ def draw_cmp(layout):
                    ring_top + TAP_WIDTH)
     guard_ring(top, ring)
     port(top, "vss", MET1_TEXT, ring.center().x, TAP_WIDTH / 2)
-    return cell
+    exits = {name: wiring.exit(region, net, ring.left) for name, region, net in CMP_EXITS}
+    return cell, exits
 
 
 # ----------------------------------------------------------------------------
@@ -1147,9 +1222,9 @@ def draw_cmp(layout):
 # ----------------------------------------------------------------------------
 
 # R_in (i) and R_f (f) strips bottom up, A B B A, so that both resistors
-# share one centroid. Each chain starts on the left head of its first
-# strip and turns at alternate ends.
-RES_ORDER = "iffiiffiiffiiffi"
+# share one centroid, between a dummy strip (d) at each end. Each chain
+# starts on the left head of its first strip and turns at alternate ends.
+RES_ORDER = "d" + "iffiiffiiffiiffi" + "d"
 
 BIAS_LOWER = [
     ("nbd1", "VSS", "NB", "NB"),
@@ -1181,9 +1256,15 @@ BIAS_SIZES = {
 
 RES_PORTS = ("VDD", "VSS", "IBRECT", "NB", "NC", "PC", "PO", "LC", "SUM", "INV")
 
+# the bias nets leave on the right, towards the other leaves
+RES_EXITS = [(net, "b", net) for net in ("NB", "NC", "PC", "PO", "IBRECT", "VDD")]
+
 
 def resistor_pair(canvas, left, bottom):
-    """Both eight-strip resistors; returns each chain's free heads and the left lane."""
+    """Both eight-strip resistors and the dummies.
+
+    Returns each chain's free heads, the left lane and every strip's heads.
+    """
     strips = [resistor(canvas, left, bottom + index * RES_PITCH, RES_SEGMENT_L)
               for index in range(len(RES_ORDER))]
     lanes = {"left": strips[0][0].left + LANE_INSET, "right": strips[0][1].left + LANE_INSET}
@@ -1203,7 +1284,20 @@ def resistor_pair(canvas, left, bottom):
                 via1(canvas, x, second.center().y)
                 track_column(canvas, x, first.center().y, second.center().y)
         ends[chain] = (strips[order[0]][0], strips[order[-1]][0])
-    return ends, lanes["left"]
+    return ends, lanes["left"], strips
+
+
+def bias_rows(wiring, lower, upper, bottom):
+    """Levels of the local bias from its substrate tap at bottom up; returns them and the top."""
+    levels = {"tap": bottom}
+    levels["lower"] = bottom + TAP_WIDTH + ROW_GAP + ENDCAP
+    y = levels["lower"] + max(finger_top(w) for _, w, _ in lower) + ROW_GAP
+    # shared nets lowest, those of the PMOS row alone highest
+    y = wiring.region("b", ["NB", "NC", "PC", "PO", "IBRECT", "VDD"], y)
+    levels["supply_tap"] = y + ROW_GAP
+    levels["upper"] = levels["supply_tap"] + TAP_WIDTH + ROW_GAP + ENDCAP
+    levels["upper_top"] = levels["upper"] + max(finger_top(w) for _, w, _ in upper)
+    return levels, wiring.region("c", ["IBRECT", "PC", "PO"], levels["upper_top"] + ROW_GAP)
 
 
 def draw_res(layout):
@@ -1220,85 +1314,310 @@ def draw_res(layout):
     middle = cap_in.center().y
     top.rect(MET4, cap_in.right, middle - 2 * CAP_REACH, cap_f.left, middle + 2 * CAP_REACH)
 
-    # local bias right of the capacitors
+    # resistors above the capacitors, their ends taken down in metal 2 columns
+    island_y = cap_in.top + MIM_MET3 + ISLAND_GAP + VIA_PAD / 2
+    inv_y = island_y + TRACK_PITCH
+    strip_bottom = inv_y + TRACK_WIDTH / 2 + ROW_GAP + RPM_WIDTH / 2
+    ends, chain_lane, strips = resistor_pair(top, res_left, strip_bottom)
+    strip_top = strip_bottom + (len(RES_ORDER) - 1) * RES_PITCH + RPM_WIDTH / 2
+
+    # local bias right of the capacitors, under the strips
     lower = [(name, *BIAS_SIZES[name]) for name, *_ in BIAS_LOWER]
     upper = [(str(index), *BIAS_SIZES[name]) for index, (name, *_) in enumerate(BIAS_UPPER)]
     channel = cap_f.right + MIM_MET3 + PART_GAP
     well_left = channel + 3 * TRACK_PITCH + ROW_GAP
     left = well_left + WELL_EDGE + ROW_GAP
 
-    lower_bottom = TAP_WIDTH + RING_GAP + ENDCAP
-    y = lower_bottom + max(finger_top(w) for _, w, _ in lower) + ROW_GAP
-    # shared nets lowest, those of the PMOS row alone highest
-    y = wiring.region("b", ["NB", "NC", "PC", "PO", "IBRECT", "VDD"], y)
-    supply_tap = y + ROW_GAP
-    upper_bottom = supply_tap + TAP_WIDTH + ROW_GAP + ENDCAP
-    upper_top = upper_bottom + max(finger_top(w) for _, w, _ in upper)
-    y = wiring.region("c", ["IBRECT", "PC", "PO"], upper_top + ROW_GAP)
-    bias_top = y
+    _, height = bias_rows(Wiring(top), lower, upper, 0)
+    levels, _ = bias_rows(wiring, lower, upper,
+                          snap(strip_bottom - RPM_WIDTH / 2 - ROW_GAP - height))
 
-    placed_lower, lower_right = fet_row(top, lower, left, lower_bottom, nmos)
-    placed_upper, upper_right = fet_row(top, upper, left, upper_bottom, pmos)
-    lvt_cover(top, left, upper_bottom, upper_right, upper_bottom + max(w for _, w, _ in upper))
+    placed_lower, lower_right = fet_row(top, lower, left, levels["lower"], nmos)
+    placed_upper, upper_right = fet_row(top, upper, left, levels["upper"], pmos)
+    lvt_cover(top, left, levels["upper"], upper_right,
+              levels["upper"] + max(w for _, w, _ in upper))
 
     well_right = upper_right + TAP_OVERHANG + WELL_EDGE
-    well_tap(wiring, well_left + WELL_EDGE, supply_tap, upper_right, "b", "VDD", False)
-    top.rect(NWELL, well_left, supply_tap - WELL_EDGE,
-             well_right, upper_top + WELL_EDGE)
+    well_tap(wiring, well_left + WELL_EDGE, levels["supply_tap"], upper_right, "b", "VDD", False)
+    top.rect(NWELL, well_left, levels["supply_tap"] - WELL_EDGE,
+             well_right, levels["upper_top"] + WELL_EDGE)
 
+    ring = db.DBox(0, 0, max(res_left + RES_SEGMENT_L + RES_HEAD + RPM_END, well_right)
+                   + RING_GAP + TAP_WIDTH, strip_top + RING_GAP + TAP_WIDTH)
+
+    # substrate tap under the NMOS row, run on into the ring
+    tap_strip(top, left - ROW_GAP, levels["tap"], ring.right, True)
     for name, *nets in BIAS_LOWER:
-        sink_terminals(wiring, placed_lower[name], nets, "b", "VSS")
+        sink_terminals(wiring, placed_lower[name], nets, "b", "VSS", levels["tap"] + TAP_WIDTH / 2)
     for index, (name, *nets) in enumerate(BIAS_UPPER):
         source_terminals(wiring, placed_upper[str(index)], nets, "b", "c")
     for index, net in enumerate(("IBRECT", "PC", "PO")):
         wiring.jumper(net, channel + index * TRACK_PITCH + STRAP_WIDTH / 2, ("b", "c"))
 
-    # resistors above both, their ends taken down in metal 2 columns
-    island_y = cap_in.top + MIM_MET3 + ISLAND_GAP + VIA_PAD / 2
-    inv_y = island_y + TRACK_PITCH
-    strip_bottom = max(inv_y + TRACK_WIDTH / 2 + ROW_GAP + RPM_WIDTH / 2,
-                       bias_top + ROW_GAP + RPM_WIDTH / 2)
-    ends, chain_lane = resistor_pair(top, res_left, strip_bottom)
+    # dummy strips, both heads on the ring
+    for index, name in enumerate(RES_ORDER):
+        if name == "d":
+            head_left, head_right = strips[index]
+            top.rect(MET1, TAP_WIDTH / 2, head_left.bottom, head_left.right, head_left.top)
+            top.rect(MET1, head_right.left, head_right.bottom, ring.right - TAP_WIDTH / 2,
+                     head_right.top)
+
+    # LC, SUM and INV lanes; SUM and INV run on up to the top edge
     lanes = {name: chain_lane + (index + 1) * LANE_PITCH
              for index, name in enumerate(("LC", "SUM", "INV"))}
-
     lc_head, sum_head = ends["i"]
     sum_start, inv_head = ends["f"]
+    exits = {}
+
     x = lanes["LC"]
     lc_y = cap_in.top - 2 * CAP_REACH
     via1(top, x, lc_head.center().y)
     track_column(top, x, lc_head.center().y, lc_y)
     via2(top, x, lc_y)
     top.rect(MET3, x, lc_y - VIA_PAD / 2, cap_in.left, lc_y + VIA_PAD / 2)
+    top.rect(MET2, ring.left, lc_y - TRACK_WIDTH / 2, x, lc_y + TRACK_WIDTH / 2)
     port(top, "LC", MET2_TEXT, x, lc_y)
+    exits["LC"] = db.DPoint(ring.left, lc_y)
 
     x = lanes["SUM"]
     for head_box in (sum_head, sum_start):
         via1(top, x, head_box.center().y)
-    track_column(top, x, sum_head.center().y, island_y)
+    track_column(top, x, ring.top, island_y)
     via2(top, x, island_y)
     via3(top, x, island_y)
     top.rect(MET4, x - VIA_PAD / 2, cap_in.top - 2 * CAP_REACH, cap_in.left + 2 * CAP_REACH,
              island_y + VIA_PAD / 2)
     port(top, "SUM", MET2_TEXT, x, island_y)
+    exits["SUM"] = db.DPoint(x, ring.top)
 
     x = lanes["INV"]
     tab = cap_f.left + 2 * CAP_REACH
     via1(top, x, inv_head.center().y)
-    track_column(top, x, inv_head.center().y, inv_y)
+    track_column(top, x, ring.top, inv_y)
     track(top, inv_y, x, tab)
     via2(top, tab, inv_y)
     top.rect(MET3, tab - VIA_PAD / 2, cap_f.top, tab + VIA_PAD / 2, inv_y)
     port(top, "INV", MET2_TEXT, x, inv_y)
+    exits["INV"] = db.DPoint(x, ring.top)
 
     wiring.draw(RES_PORTS)
-
-    strip_top = strip_bottom + (len(RES_ORDER) - 1) * RES_PITCH + RPM_WIDTH / 2
-    ring = db.DBox(0, 0, max(res_left + RES_SEGMENT_L + RES_HEAD + RPM_END, well_right)
-                   + RING_GAP + TAP_WIDTH, strip_top + RING_GAP + TAP_WIDTH)
     guard_ring(top, ring)
     port(top, "VSS", MET1_TEXT, ring.center().x, TAP_WIDTH / 2)
-    return cell
+    exits.update({name: wiring.exit(region, net, ring.right) for name, region, net in RES_EXITS})
+    return cell, exits
+
+
+# ----------------------------------------------------------------------------
+# bunip_rect
+# ----------------------------------------------------------------------------
+
+# Rows bottom up: resistors, inverting amplifier, main follower amplifier,
+# core with the sign comparator on its replica side, replica follower
+# amplifier turned half round. The main nets run in columns left of the
+# rows, the bias and replica nets right of them. ON1 and ON2 cross the core
+# under its ring and reach the comparator across a short gap between two
+# VSS lines, away from every high-impedance net.
+
+# left columns from the rows outward; each nests inside the next
+LEFT_COLUMNS = ["S", "S3", "RECT", "INV", "LC", "VB", "PC", "PO", "NC", "IBRECT", "NB", "VDD"]
+
+# replica side gap: replica columns from the core, then the comparator's
+REPLICA_COLUMNS = ["SR", "S3R", "REPL", "TAP"]
+CMP_COLUMNS     = ["VDD", "VB", "LC", "NB"]
+
+# right columns from the rows outward
+RIGHT_COLUMNS = ["REPL", "S3R", "SR", "PC", "PO", "NC", "IBRECT", "NB", "VDD"]
+
+# tracks under the rows, top down, and in the gap under the core, bottom up
+BIAS_TRACKS = ["PC", "PO", "NC", "IBRECT", "NB", "VDD"]
+GAP_TRACKS  = ["NB", "LC", "VB", "VDD"]
+
+
+def ring_box(cell):
+    return cell.dbbox().enlarged(-IMPLANT, -IMPLANT)
+
+
+class Parent:
+    """Leaf instances and the straight wiring between them."""
+
+    def __init__(self, layout):
+        self.cell = layout.create_cell("bunip_rect")
+        self.canvas = Canvas(self.cell)
+
+    def place(self, leaf, trans):
+        cell, exits = leaf
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return trans * ring_box(cell), {name: trans * point for name, point in exits.items()}
+
+    def line(self, layer, x1, y1, x2, y2):
+        half = PARENT_LINE / 2
+        self.canvas.rect(layer, min(x1, x2) - half, min(y1, y2) - half,
+                         max(x1, x2) + half, max(y1, y2) + half)
+
+    def stub(self, point, x):
+        """Metal 2 from a leaf's exit to a column at x."""
+        half = TRACK_WIDTH / 2
+        self.canvas.rect(MET2, min(point.x, x), point.y - half, max(point.x, x), point.y + half)
+        via2(self.canvas, x, point.y)
+
+    def column(self, x, points, ends=()):
+        """Metal 3 column at x reaching the exits in points and the heights in ends."""
+        for point in points:
+            self.stub(point, x)
+        heights = [point.y for point in points] + list(ends)
+        self.line(MET3, x, min(heights), x, max(heights))
+
+    def track(self, y, x1, x2):
+        """Metal 4 track between two columns, with a via at each end."""
+        for x in (x1, x2):
+            via3(self.canvas, x, y)
+        self.line(MET4, x1, y, x2, y)
+
+    def pin(self, name, x1, x2, y):
+        """Metal 4 from a column out to the edge, labelled there."""
+        via3(self.canvas, x1, y)
+        self.line(MET4, x1, y, x2, y)
+        port(self.canvas, name, MET4_TEXT, x2, y)
+
+    def bridge(self, x, y1, y2):
+        """Metal 1 joining two leaves' rings across a gap."""
+        self.canvas.rect(MET1, x, y1, x + TAP_WIDTH, y2)
+
+
+def draw_parent(layout):
+    leaves = {name: draw(layout) for name, draw in LEAVES.items()}
+    parent = Parent(layout)
+    canvas = parent.canvas
+
+    # rows
+    res, res_exits = parent.place(leaves["bunip_rect_res"], db.DTrans(0, 0))
+    iamp, iamp_exits = parent.place(leaves["bunip_rect_iamp"], db.DTrans(0, res.top + RES_IAMP_GAP))
+    famp, famp_exits = parent.place(leaves["bunip_rect_famp"],
+                                    db.DTrans(0, iamp.top + IAMP_FAMP_GAP))
+    gap_bottom = famp.top
+    core_bottom = gap_bottom + 2 * PARENT_MARGIN + (len(GAP_TRACKS) - 1) * PARENT_PITCH
+    core_cell = leaves["bunip_rect_core"][0]
+    core, core_exits = parent.place(leaves["bunip_rect_core"],
+                                    db.DTrans(-ring_box(core_cell).left, core_bottom))
+    cmp_left = core.right + 2 * PARENT_MARGIN \
+        + (len(REPLICA_COLUMNS) + len(CMP_COLUMNS) - 1) * PARENT_PITCH
+    cmp_cell = leaves["bunip_rect_cmp"][0]
+    cmp_exits = leaves["bunip_rect_cmp"][1]
+    lift = core_exits["ON1"].y - (core_bottom + cmp_exits["gp"].y)
+    comparator, cmp_exits = parent.place(leaves["bunip_rect_cmp"],
+                                         db.DTrans(cmp_left, core_bottom + lift))
+    famp_box = ring_box(leaves["bunip_rect_famp"][0])
+    replica, replica_exits = parent.place(
+        leaves["bunip_rect_famp"],
+        db.DTrans(db.DTrans.R180, famp_box.right,
+                  max(core.top, comparator.top) + CORE_FAMP_GAP + famp_box.top))
+
+    # column places
+    left = {net: -(PARENT_MARGIN + index * PARENT_PITCH) for index, net in enumerate(LEFT_COLUMNS)}
+    middle = {net: core.right + PARENT_MARGIN + index * PARENT_PITCH
+              for index, net in enumerate(REPLICA_COLUMNS + CMP_COLUMNS)}
+    edge = max(res.right, famp.right, replica.right, comparator.right)
+    right = {net: edge + PARENT_MARGIN + index * PARENT_PITCH for index, net in enumerate(RIGHT_COLUMNS)}
+    outer_left = left[LEFT_COLUMNS[-1]] - PARENT_MARGIN
+    outer_right = right[RIGHT_COLUMNS[-1]] + PARENT_MARGIN
+    bias_y = {net: res.bottom - PARENT_MARGIN - index * PARENT_PITCH
+              for index, net in enumerate(BIAS_TRACKS)}
+    gap_y = {net: gap_bottom + PARENT_MARGIN + index * PARENT_PITCH
+             for index, net in enumerate(GAP_TRACKS)}
+    turn_y = {net: core.bottom + PARENT_MARGIN + index * PARENT_PITCH
+              for index, net in enumerate(REPLICA_COLUMNS)}
+
+    # SUM and INV straight up from the resistor lanes; INV steps right first
+    # so that its vias clear the SUM column
+    point = res_exits["SUM"]
+    y = res.top + SUM_HOP
+    canvas.rect(MET2, point.x - TRACK_WIDTH / 2, point.y, point.x + TRACK_WIDTH / 2, y)
+    via2(canvas, point.x, y)
+    parent.line(MET3, point.x, y, point.x, iamp_exits["inn"].y)
+    via2(canvas, point.x, iamp_exits["inn"].y)
+
+    point = res_exits["INV"]
+    y = res.top + INV_HOP
+    step = point.x + INV_STEP
+    canvas.rect(MET2, point.x - TRACK_WIDTH / 2, point.y, point.x + TRACK_WIDTH / 2, y)
+    parent.line(MET2, point.x, y, step, y)
+    via2(canvas, step, y)
+    parent.track(y, step, left["INV"])
+
+    # main columns
+    parent.column(left["S"], [famp_exits["inp"], core_exits["S"]])
+    parent.column(left["S3"], [famp_exits["inn"], core_exits["S3"]])
+    parent.column(left["RECT"], [famp_exits["out"], core_exits["RECT"]])
+    parent.column(left["INV"], [iamp_exits["out"], core_exits["INV"]], [res.top + INV_HOP])
+    parent.column(left["LC"], [res_exits["LC"], core_exits["LC"]])
+    parent.column(left["VB"], [iamp_exits["inp"]], [gap_y["VB"]])
+
+    # bias and supply columns, fed from the tracks under the resistors
+    taps = {
+        "PC": [iamp_exits["pc"]],
+        "PO": [iamp_exits["po"]],
+        "NC": [famp_exits["nc"]],
+        "IBRECT": [iamp_exits["pb"], famp_exits["pb"]],
+        "NB": [iamp_exits["nb"], famp_exits["nb"]],
+        "VDD": [iamp_exits["vdd"], famp_exits["vdd"], core_exits["VDD"]],
+    }
+    for net in BIAS_TRACKS:
+        parent.column(left[net], taps[net], [bias_y[net]] + ([gap_y[net]] if net in gap_y else []))
+        parent.track(bias_y[net], left[net], right[net])
+
+    # under the core to the comparator, and NB up into the core's middle
+    for net in GAP_TRACKS:
+        parent.track(gap_y[net], left[net], middle[net])
+        parent.column(middle[net], [cmp_exits[{"VDD": "vdd", "VB": "inn", "LC": "inp", "NB": "nb"}[net]]],
+                      [gap_y[net]])
+    point = core_exits["NB"]
+    via3(canvas, point.x, gap_y["NB"])
+    parent.line(MET3, point.x, gap_y["NB"], point.x, point.y)
+    via2(canvas, point.x, point.y)
+
+    # replica nets down the gap, under the comparator and up the right side
+    for net in REPLICA_COLUMNS:
+        parent.column(middle[net], [core_exits[net]], [turn_y[net]])
+    parent.pin("TAP", middle["TAP"], outer_right, turn_y["TAP"])
+    for net, exit_name in (("SR", "inp"), ("S3R", "inn"), ("REPL", "out_upper")):
+        parent.track(turn_y[net], middle[net], right[net])
+        parent.column(right[net], [replica_exits[exit_name]], [turn_y[net]])
+    parent.pin("REPL", right["REPL"], outer_right, replica_exits["out_upper"].y)
+
+    # bias of the replica amplifier and the resistor leaf's own
+    for net in BIAS_TRACKS:
+        points = [res_exits[net]]
+        if net in ("NC", "IBRECT", "NB", "VDD"):
+            points.append(replica_exits[{"NC": "nc", "IBRECT": "pb", "NB": "nb", "VDD": "vdd"}[net]])
+        parent.column(right[net], points, [bias_y[net]])
+
+    # ON1 and ON2 straight across, a VSS line either side
+    for net, exit_name in (("ON1", "gp"), ("ON2", "gn")):
+        y = core_exits[net].y
+        canvas.rect(MET2, core.right, y - TRACK_WIDTH / 2, comparator.left, y + TRACK_WIDTH / 2)
+    for y in (core_exits["ON1"].y - TRACK_PITCH, core_exits["ON2"].y + TRACK_PITCH):
+        ends = (core.right - TAP_WIDTH / 2, comparator.left + TAP_WIDTH / 2)
+        canvas.rect(MET2, ends[0] - STRAP_WIDTH / 2, y - TRACK_WIDTH / 2,
+                    ends[1] + STRAP_WIDTH / 2, y + TRACK_WIDTH / 2)
+        for x in ends:
+            via1(canvas, x, y)
+
+    # rings joined across every gap
+    for lower, upper in ((res, iamp), (iamp, famp), (famp, core), (core, replica),
+                         (comparator, replica)):
+        for x in (max(lower.left, upper.left), min(lower.right, upper.right) - TAP_WIDTH):
+            parent.bridge(x, lower.top - TAP_WIDTH, upper.bottom + TAP_WIDTH)
+    canvas.rect(MET1, core.right - TAP_WIDTH, core.top - TAP_WIDTH,
+                comparator.left + TAP_WIDTH, core.top)
+
+    # ports
+    parent.pin("LC", left["LC"], outer_left, res_exits["LC"].y)
+    parent.pin("VB", left["VB"], outer_left, iamp_exits["inp"].y)
+    parent.pin("RECT", left["RECT"], outer_left, famp_exits["out"].y)
+    for net in ("IBRECT", "VDD"):
+        parent.pin(net, left[net], outer_left, bias_y[net])
+    port(canvas, "VSS", MET1_TEXT, res.center().x, res.bottom + TAP_WIDTH / 2)
+    return parent.cell
 
 
 # ----------------------------------------------------------------------------
@@ -1317,7 +1636,7 @@ LEAVES = {
 def main():
     outdir = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(outdir, exist_ok=True)
-    for name, draw in LEAVES.items():
+    for name, draw in {**LEAVES, "bunip_rect": draw_parent}.items():
         layout = db.Layout()
         layout.dbu = 0.001
         draw(layout)

@@ -1,5 +1,5 @@
 # ============================================================================
-# layout_png.py             small PNG of a drawn leaf
+# layout_png.py             small PNG of a drawn cell
 # ============================================================================
 # Run by KLayout: klayout -zz -r scripts/layout_png.py -rd gds=IN -rd png=OUT
 
@@ -11,8 +11,9 @@ WIDTH = 1200
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# wells, devices, first metals and MIM plates; implants and cuts would hide the devices
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (89, 44), (125, 44)}
+# wells, devices, metals and MIM plates; implants and cuts would hide the devices
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20),
+         (89, 44), (125, 44)}
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
