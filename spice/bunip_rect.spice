@@ -1,5 +1,5 @@
 * ============================================================================
-* bunip_rect.spice          rectifier and replica, leaves and wiring
+* bunip_rect.spice          rectifier and replica, drawn as one cell
 * ============================================================================
 
 .include bunip_rect_res.spice
@@ -25,15 +25,5 @@ xcore   VDD    VSS    LC     inv    RECT   TAP    REPL   on1    on2    nb     s 
 * follower amplifiers
 xfa     VDD    VSS    s      s3     RECT   IBRECT nb     nc     bunip_rect_famp
 xfr     VDD    VSS    sr     s3r    REPL   IBRECT nb     nc     bunip_rect_famp
-
-* wiring between the leaves
-cw_s    s      VSS    30f    $ wire estimate, core to follower amplifier
-cw_s3   s3     VSS    30f    $ wire estimate, core to follower amplifier
-cw_sr   sr     VSS    30f    $ wire estimate, core to replica amplifier
-cw_s3r  s3r    VSS    30f    $ wire estimate, core to replica amplifier
-cw_sum  sum    VSS    20f    $ wire estimate, resistors to amplifier
-cw_inv  inv    VSS    30f    $ wire estimate, amplifier to core and resistors
-cw_on1  on1    VSS    30f    $ wire estimate, comparator to core
-cw_on2  on2    VSS    30f    $ wire estimate, comparator to core
 
 .ends bunip_rect
