@@ -137,10 +137,15 @@ def bench_body(path):
     return "\n".join(kept) + "\n"
 
 
-def cell_parents():
-    """Each unlisted parent's own subcircuit, without its file's includes of the leaves."""
+def cell_parents(netlist):
+    """The own subcircuit of each parent that netlist lacks, without its file's includes of the leaves.
+
+    A listed parent comes in the netlist already, and a second copy would
+    redefine it.
+    """
     try:
-        return "".join(stab.subckt_text((ROOT / path).read_text(), name) for name, path in stab.PARENTS.items())
+        parents = {name: (ROOT / path).read_text() for name, path in stab.PARENTS.items()}
+        return stab.missing_parents(netlist, parents)
     except stab.StabError as error:
         raise ModelError(str(error)) from None
 
@@ -604,7 +609,7 @@ class Bench:
 
     def __init__(self, header, netlist, folder):
         self.header, self.netlist, self.folder = header, netlist, folder
-        self.parents = cell_parents()
+        self.parents = cell_parents(Path(netlist).read_text())
 
     def deck(self, title, body):
         return "\n".join([title, f'.include "{self.header}"', f'.include "{self.netlist}"', self.parents, body])

@@ -27,9 +27,10 @@ LOOPS = {
     "vb":       ("bunip_bias", "xinvb", 1, False, "benches/stab_vb.spice"),
 }
 
-# Unlisted parents that the loops cut through. signoff hands over the leaf
-# cells alone, so each parent's own subcircuit is taken from its file and
-# the file's includes of those leaves are left behind.
+# Parents that the loops cut through, and their schematics. A parent that
+# signoff hands over (bunip_rect, drawn and listed) is used as it comes. One
+# that it does not is taken from its file, without the file's includes of
+# its leaves, which signoff hands over instead.
 PARENTS = {"bunip_rect": "spice/bunip_rect.spice"}
 
 SWEEP = "ac dec 40 10 1g"
@@ -85,6 +86,122 @@ def insert_probe(text, subckt, instance, terminal, drives=False):
         f"itian 0 {load} dc 0 ac {{tian_i}}",
     ]
     return "\n".join(lines), driver, load
+
+
+def element_nodes(words):
+    """Nodes of one element line's words: an X line's before its model, an R or C line's two."""
+    head = words[0][0].lower()
+    if head == "x":
+        return [index for index, word in enumerate(words) if "=" not in word][1:-1]
+    if head in "rc":
+        return [1, 2]
+    return []
+
+
+def insert_flat_probe(text, subckt, instance, net, names, drives=False):
+    """Cut a net of a flattened subcircuit between one former instance and the rest.
+
+    An extracted cell is one flat subcircuit whose inner nets keep their
+    instance's name as a prefix (xia_yb). names holds the parent's own
+    instance and net names; any other net is the extractor's, such as a
+    node between the strips of one drawn resistor. An element on net belongs
+    to the instance where another of its nodes has the instance's prefix, or
+    leads there through the extractor's nets and devices (not capacitors).
+    That side takes the cut, as in insert_probe, and the probe goes at the
+    end of the subcircuit.
+    """
+    instances, nets = names
+    prefixes = tuple(name.lower() + "_" for name in instances)
+    own_prefix = instance.lower() + "_"
+
+    def anonymous(node):
+        return node not in nets and not node.startswith(prefixes) and node != "0"
+
+    lines = text.split("\n")
+    inside, end, elements = False, None, []
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+        elif head == ".ends" and inside:
+            end = number
+            break
+        elif inside:
+            nodes = element_nodes(words)
+            if nodes:
+                elements.append((number, words, nodes, [words[index].lower() for index in nodes]))
+    if end is None:
+        raise StabError(f"the netlist has no subcircuit {subckt}")
+
+    # extractor's nets to the devices on them
+    devices = {}
+    for number, words, _, names_of in elements:
+        if words[0][0].lower() != "c":
+            for node in names_of:
+                if anonymous(node):
+                    devices.setdefault(node, []).append(names_of)
+
+    def leads_to_instance(start):
+        seen, todo = {start}, [start]
+        while todo:
+            for names_of in devices.get(todo.pop(), []):
+                if any(node.startswith(own_prefix) for node in names_of):
+                    return True
+                for node in names_of:
+                    if anonymous(node) and node not in seen:
+                        seen.add(node)
+                        todo.append(node)
+        return False
+
+    sides = {True: 0, False: 0}
+    for number, words, nodes, names_of in elements:
+        if net.lower() not in names_of:
+            continue
+        others = [node for node in names_of if node != net.lower()]
+        own = any(node.startswith(own_prefix) for node in others) \
+            or any(leads_to_instance(node) for node in others if anonymous(node))
+        sides[own] += 1
+        if own:
+            for index, node in zip(nodes, names_of):
+                if node == net.lower():
+                    words[index] = f"{net}_cut"
+            lines[number] = " ".join(words)
+    if not sides[True] or not sides[False]:
+        raise StabError(f"no element of {instance} and the rest both lie on {net} in {subckt}")
+    driver, load = (f"{net}_cut", net) if drives else (net, f"{net}_cut")
+    lines[end:end] = [
+        f"vtian {load} {driver} dc 0 ac {{tian_v}}",
+        f"itian 0 {load} dc 0 ac {{tian_i}}",
+    ]
+    return "\n".join(lines), driver, load
+
+
+def schematic_names(text, subckt):
+    """Instance names and own nets of one subcircuit of a schematic, lower case."""
+    instances, nets = set(), set(subckt_ports(text, subckt))
+    for line in subckt_text(text, subckt).splitlines()[1:-1]:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0].lower() in "xmrcdq":
+            if words[0][0].lower() == "x":
+                instances.add(words[0])
+            nets.update(words[1:-1])
+    return {name.lower() for name in instances}, {net.lower() for net in nets}
+
+
+def instance_net(text, subckt, instance, terminal):
+    """The net on one terminal of an instance in a subcircuit's text, or None without that instance."""
+    block = subckt_text(text, subckt)
+    for line in block.splitlines():
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            nodes = [word for word in words if "=" not in word][1:-1]
+            if not 0 <= terminal < len(nodes):
+                raise StabError(f"{instance} has no terminal {terminal}")
+            return nodes[terminal]
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -182,9 +299,21 @@ def deck(header, netlist, circuit, path_of):
     ]) + "\n"
 
 
-def measure(subckt, instance, terminal, drives, circuit, header, netlist_text, work):
-    """(margin, crossover) of the loop through one instance terminal."""
-    text, driver, load = insert_probe(netlist_text, subckt, instance, terminal, drives)
+def measure(subckt, instance, terminal, drives, circuit, header, netlist_text, work, parent_text=None):
+    """(margin, crossover) of the loop through one instance terminal.
+
+    Where the netlist holds subckt flattened, parent_text, its schematic,
+    names the net on the terminal, and the cut goes between the instance's
+    former elements and the rest of that net.
+    """
+    if instance_net(netlist_text, subckt, instance, terminal) is None and parent_text is not None:
+        net = instance_net(parent_text, subckt, instance, terminal)
+        if net is None:
+            raise StabError(f"no instance {instance} in the schematic of {subckt}")
+        names = schematic_names(parent_text, subckt)
+        text, driver, load = insert_flat_probe(netlist_text, subckt, instance, net, names, drives)
+    else:
+        text, driver, load = insert_probe(netlist_text, subckt, instance, terminal, drives)
     instance_path, nodes = find_instance(circuit, subckt)
     ports = subckt_ports(netlist_text, subckt)
     if len(ports) != len(nodes):
@@ -229,6 +358,15 @@ def subckt_text(text, subckt):
     return found.group(0) + "\n"
 
 
+def defines(text, subckt):
+    return re.search(rf"(?im)^\.subckt\s+{re.escape(subckt)}\s", text) is not None
+
+
+def missing_parents(netlist, parents):
+    """The own subcircuits of the parents in parents ({name: file text}) that netlist lacks."""
+    return "".join(subckt_text(text, name) for name, text in parents.items() if not defines(netlist, name))
+
+
 def subckt_ports(text, subckt):
     for line in text.splitlines():
         words = line.split()
@@ -246,15 +384,16 @@ def main():
         sys.exit(f"stab.py: {missing} is not set; run it as a signoff command bench")
     root = Path.cwd()
     try:
-        for parent, path in PARENTS.items():
-            netlist += subckt_text((root / path).read_text(), parent)
+        parents = {name: (root / path).read_text() for name, path in PARENTS.items()}
+        netlist += missing_parents(netlist, parents)
     except (OSError, StabError) as error:
         sys.exit(f"stab.py: {error}")
     failed = False
     for name in LOOPS:
         try:
             subckt, instance, terminal, drives, circuit = LOOPS[name]
-            margin, crossover = measure(subckt, instance, terminal, drives, root / circuit, header, netlist, folder / name)
+            margin, crossover = measure(subckt, instance, terminal, drives, root / circuit, header, netlist,
+                                        folder / name, parents.get(subckt))
         except StabError as error:
             print(f"stab.py: {name}: {error}", file=sys.stderr)
             failed = True

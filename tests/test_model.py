@@ -103,6 +103,15 @@ class TripDeck(unittest.TestCase):
         self.assertIn("meas tran t_trip", body)
 
 
+    def test_listed_parent_comes_once(self):
+        # the drawn bunip_rect comes in the netlist, so no schematic copy is added
+        listed = ".subckt bunip_rect VDD VSS LC VB TAP RECT REPL IBRECT\n.ends bunip_rect\n"
+        self.assertEqual(model.cell_parents(listed), "")
+        parent = model.cell_parents(".subckt bunip_bias a b\n.ends bunip_bias\n")
+        self.assertTrue(parent.startswith(".subckt bunip_rect "))
+        self.assertNotIn(".include", parent)
+
+
 class NgspiceOutput(unittest.TestCase):
 
     NAMES = ["trip_ratio", "release_ratio", "trip_mv"]

@@ -55,6 +55,16 @@ class KnownLoop(unittest.TestCase):
                                      (CASES / "stab_loop_cells.spice").read_text(), Path(folder) / "run")
         self.assertAlmostEqual(margin, expected, delta=0.5)
 
+    def test_flat_parent_cut(self):
+        # the same loop cut at the output of the amplifier's former instance
+        expected, _ = known_margin()
+        with tempfile.TemporaryDirectory() as folder:
+            margin, _ = stab.measure("known_top", "xa", 1, True, CASES / "stab_flat_bench.spice",
+                                     CASES / "empty_header.spice",
+                                     (CASES / "stab_flat_cells.spice").read_text(), Path(folder) / "run",
+                                     (CASES / "stab_flat_schematic.spice").read_text())
+        self.assertAlmostEqual(margin, expected, delta=0.5)
+
     def test_cut_the_wrong_way_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(stab.StabError):
@@ -130,6 +140,54 @@ class Probe(unittest.TestCase):
     def test_missing_parent_fails(self):
         with self.assertRaises(stab.StabError):
             stab.subckt_text(self.TEXT, "to")
+
+    def test_listed_parent_not_added_twice(self):
+        parents = {"top": ".include leaf.spice\n" + self.TEXT}
+        self.assertEqual(stab.missing_parents(self.TEXT, parents), "")
+        self.assertEqual(stab.missing_parents(".subckt sub p q\n.ends sub\n", parents),
+                         ".subckt top a b\nx1 a mid sub\nr1 mid b 1k\n.ends top\n")
+
+
+class FlatProbe(unittest.TestCase):
+
+    # xa's strip joins xa_q through the extractor's net_7, and xb's strip
+    # its own net through net_9; the capacitor on net_7 belongs to xa
+    FLAT = (".subckt top a b\n"
+            "X0 xa_q mid xa_p 0 nfet w=1 l=1\n"
+            "X1 mid net_7 0 res l=25\n"
+            "X2 net_7 xa_q 0 res l=25\n"
+            "X3 mid net_9 0 res l=25\n"
+            "X4 net_9 xb_r 0 res l=25\n"
+            "Cw0 mid xa_q 1e-18\n"
+            "Cw1 mid b 2e-18\n"
+            "Cw2 mid net_7 3e-18\n"
+            "Cw3 net_9 xa_q 4e-18\n"
+            "r1 mid b 1k\n"
+            ".ends top\n")
+    NAMES = ({"xa", "xb"}, {"a", "b", "mid"})
+
+    def test_instance_side_takes_the_cut(self):
+        text, driver, load = stab.insert_flat_probe(self.FLAT, "top", "xa", "mid", self.NAMES, drives=True)
+        self.assertEqual((driver, load), ("mid_cut", "mid"))
+        for line in ("X0 xa_q mid_cut xa_p 0 nfet w=1 l=1", "X1 mid_cut net_7 0 res l=25",
+                     "Cw0 mid_cut xa_q 1e-18", "Cw2 mid_cut net_7 3e-18"):
+            self.assertIn(line, text)
+        for line in ("X3 mid net_9 0 res l=25", "Cw1 mid b 2e-18", "r1 mid b 1k"):
+            self.assertIn(line, text)
+        self.assertIn("vtian mid mid_cut dc 0 ac {tian_v}\nitian 0 mid dc 0 ac {tian_i}\n.ends top", text)
+
+    def test_names_of_the_schematic(self):
+        self.assertEqual(stab.instance_net(Probe.TEXT, "top", "x1", 1), "mid")
+        self.assertIsNone(stab.instance_net(self.FLAT, "top", "xa", 1))
+        self.assertEqual(stab.schematic_names(Probe.TEXT, "top"), ({"x1"}, {"a", "b", "mid"}))
+
+    def test_no_instance_element_fails(self):
+        with self.assertRaises(stab.StabError):
+            stab.insert_flat_probe(self.FLAT, "top", "xc", "mid", self.NAMES)
+
+    def test_net_without_other_side_fails(self):
+        with self.assertRaises(stab.StabError):
+            stab.insert_flat_probe(self.FLAT, "top", "xa", "xa_p", self.NAMES)
 
 
 class Sweep(unittest.TestCase):
