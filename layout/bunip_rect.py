@@ -1419,18 +1419,19 @@ def draw_res(layout):
 # VSS lines, away from every high-impedance net.
 
 # left columns from the rows outward; each nests inside the next
-LEFT_COLUMNS = ["S", "S3", "RECT", "INV", "LC", "VB", "PC", "PO", "NC", "IBRECT", "NB", "VDD"]
+LEFT_COLUMNS = ["S", "S3", "RECT", "INV", "LC", "PC", "PO", "NC", "IBRECT", "NB", "VB", "VDD"]
 
 # replica side gap: replica columns from the core, then the comparator's
 REPLICA_COLUMNS = ["SR", "S3R", "REPL", "TAP"]
-CMP_COLUMNS     = ["VDD", "VB", "LC", "NB"]
+CMP_COLUMNS     = ["VDD", "VB", "NB", "LC"]
 
 # right columns from the rows outward
 RIGHT_COLUMNS = ["REPL", "S3R", "SR", "PC", "PO", "NC", "IBRECT", "NB", "VDD"]
 
-# tracks under the rows, top down, and in the gap under the core, bottom up
+# tracks under the rows, top down, and in the gap under the core, bottom up;
+# LC keeps a quiet net between itself and VB
 BIAS_TRACKS = ["PC", "PO", "NC", "IBRECT", "NB", "VDD"]
-GAP_TRACKS  = ["NB", "LC", "VB", "VDD"]
+GAP_TRACKS  = ["LC", "NB", "VB", "VDD"]
 
 
 def ring_box(cell):
@@ -1601,6 +1602,14 @@ def draw_parent(layout):
                     ends[1] + STRAP_WIDTH / 2, y + TRACK_WIDTH / 2)
         for x in ends:
             via1(canvas, x, y)
+
+    # VSS under the replica amplifier, between its inner tracks and the
+    # comparator's ON1 and ON2
+    y = (max(core.top, comparator.top) + replica.bottom) / 2
+    canvas.rect(MET2, core.left, y - TRACK_WIDTH / 2, replica.right, y + TRACK_WIDTH / 2)
+    for x in (core.left + TAP_WIDTH / 2, core.right - TAP_WIDTH / 2,
+              comparator.left + TAP_WIDTH / 2, comparator.right - TAP_WIDTH / 2):
+        via1(canvas, x, y)
 
     # rings joined across every gap
     for lower, upper in ((res, iamp), (iamp, famp), (famp, core), (core, replica),
