@@ -1414,11 +1414,13 @@ def draw_res(layout):
 # Rows bottom up: resistors, inverting amplifier, main follower amplifier,
 # core with the sign comparator on its replica side, replica follower
 # amplifier turned half round. The main nets run in columns left of the
-# rows, the bias and replica nets right of them. ON1 and ON2 cross the core
-# under its ring and reach the comparator across a short gap between two
-# VSS lines, away from every high-impedance net.
+# rows, the bias nets right of them and under the resistors. ON1 and ON2
+# cross the core under its ring and reach the comparator across a short gap
+# between two VSS lines. The replica nets leave the core downwards and pass
+# under the comparator to the right columns, so that none of them crosses
+# ON1 or ON2 on its way up to the replica amplifier.
 
-# left columns from the rows outward; each nests inside the next
+# left columns from the rows outward; the main nets nest, S innermost
 LEFT_COLUMNS = ["S", "S3", "RECT", "INV", "LC", "PC", "PO", "NC", "IBRECT", "NB", "VB", "VDD"]
 
 # replica side gap: replica columns from the core, then the comparator's
@@ -1502,9 +1504,7 @@ def draw_parent(layout):
                                     db.DTrans(-ring_box(core_cell).left, core_bottom))
     cmp_left = core.right + 2 * PARENT_MARGIN \
         + (len(REPLICA_COLUMNS) + len(CMP_COLUMNS) - 1) * PARENT_PITCH
-    cmp_cell = leaves["bunip_rect_cmp"][0]
-    cmp_exits = leaves["bunip_rect_cmp"][1]
-    lift = core_exits["ON1"].y - (core_bottom + cmp_exits["gp"].y)
+    lift = core_exits["ON1"].y - (core_bottom + leaves["bunip_rect_cmp"][1]["gp"].y)
     comparator, cmp_exits = parent.place(leaves["bunip_rect_cmp"],
                                          db.DTrans(cmp_left, core_bottom + lift))
     famp_box = ring_box(leaves["bunip_rect_famp"][0])
@@ -1593,7 +1593,7 @@ def draw_parent(layout):
         parent.column(right[net], points, [bias_y[net]])
 
     # ON1 and ON2 straight across, a VSS line either side
-    for net, exit_name in (("ON1", "gp"), ("ON2", "gn")):
+    for net in ("ON1", "ON2"):
         y = core_exits[net].y
         canvas.rect(MET2, core.right, y - TRACK_WIDTH / 2, comparator.left, y + TRACK_WIDTH / 2)
     for y in (core_exits["ON1"].y - TRACK_PITCH, core_exits["ON2"].y + TRACK_PITCH):
