@@ -41,12 +41,14 @@ save i(vloop) v(xdut.clk) v(xdut.fault)
 * from rest at Q 3
 * The tank never starts, so blanking runs to its timeout of 384 clock
 * edges, 14.8 ms at a 26 kHz clock, and the output then turns on. The run
-* stops at that edge. The 129th clock edge is where blanking would end for a
-* tank that had started, and the step case below is placed after it. A
-* failed measure leaves its sentinel.
+* stops at that edge. The stop waits for 0.3 ms, past the loop current's
+* spike at the uic start, which stopped it at once at ff_hot. The
+* 129th clock edge is where blanking would end for a tank that had
+* started, and the step case below is placed after it. A failed measure
+* leaves its sentinel.
 let t_blank = 1
 let t_on = 1
-stop when i(vloop) > 1.5m
+stop when time > 0.3m when i(vloop) > 1.5m
 tran 0.1u 15.5m 0 0.5u uic
 delete all
 meas tran t_blank when v(xdut.clk)=0.9 rise=129 td=202u

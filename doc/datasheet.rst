@@ -19,7 +19,9 @@ mirrored loop current from 0.4 mA to 2 mA when a metal target damps the tank
 below two thirds of its undamped amplitude.
 
 The channel needs no external smoothing capacitor and no trim. Every bias is
-mirrored from one 10 uA reference current.
+mirrored from one 10 uA reference current. An open or shorted coil turns the
+output on, the channel's safe state, and a tank that comes up late at
+power-up gives no false output (section 8).
 
 2. Pins
 =======
@@ -246,48 +248,96 @@ places and routes it on sky130hd with a 10 us clock constraint, a 5% derate
 and slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
 (``flow/``). The figures of both are rows of section 4.
 
-8. Layout
+8. Fault behaviour
+==================
+
+A broken or shorted coil must not read as "no target". The coil guard,
+bunip_guard, takes LC's average through 24 Mohm and 8.7 pF and compares it
+with a copy of the VB reference 65 mV below VB. In normal operation LC's
+average equals VB, because the coil is a DC short from LC to VB. With the
+coil open the oscillator pulls LC to about 65 mV, and with LC shorted to
+ground LC is at 0 V, so in both cases the guard asserts FAULT. The
+controller reads FAULT as a damped tank, ends blanking at the 128th clock
+edge, and turns the output on (2 mA), which a two-wire receiver sees as
+"target present". The safe state is the on level because a switch that
+reads a failed sensor as a target stops the machine it guards, while one
+that reads it as clear does not. The output returns to its off level once
+the fault clears and the tank runs undamped.
+
+With LC shorted to ground the coil holds VB at ground too. The block biases
+are cascoded from the VB buffer's own reference rather than from VB, so the
+clock, the comparator, the guard and the output stage keep running, and the
+VB buffer's source current is limited to about 50 uA, so the channel draws
+about 0.1 mA from VDD in that state. A short from LC to VDD is not detected.
+
+Blanking after reset lasts at least 128 and at most 384 clock cycles. It ends
+at the first clock edge at which the debounced decision reads undamped or a
+coil fault is flagged. IREF that rises slowly, such as the 6 ms ramp of the
+iref_ramp bench, therefore gives no output pulse. For the tank to read
+undamped before the timeout (7.0 ms at the fastest clock), IREF must by then
+have reached about 80% of its final value, the release ratio (an estimate
+from that ratio, not a run). A tank that never starts under
+a heavy target reads as damped when the timeout ends blanking.
+
+A heavy target (Q about 1) can stop the oscillation. While the output reads a
+target, the oscillator's preamplifier runs at about four times its normal
+gain, with an offset servo, so the tank keeps oscillating at a few
+millivolts and restarts from there when the target leaves.
+
+The figures of the four cases are rows of section 4: coil_open_safe,
+coil_short_safe, iref_ramp_pulse_free and recovery_latency.
+
+9. Layout
 =========
 
-The rectifier and its replica are drawn by ``layout/bunip_rect.py`` as five
-leaf cells, DRC and LVS clean in the sign-off run of
-``signoff/bunip_rect.toml``. Their areas, as signoff's LVS reports them, are
-listed below.
+The rectifier and its replica are drawn by ``layout/bunip_rect.py`` as one
+cell, ``bunip_rect``, that places its five leaves as instances and draws the
+wiring between them. It is DRC and LVS clean in the sign-off run of
+``signoff/bunip_rect.toml``, and every bench simulates its extraction. The
+leaves and their areas (bounding boxes of the GDS cells) are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 50 20
+   :widths: 25 45 10 20
 
    * - Leaf
      - Content
+     - Instances
      - Area
    * - bunip_rect_core
      - six followers in one common-centroid row, drain switches, sink array
+     - 1
      - 8,923 um2
    * - bunip_rect_famp
      - follower amplifier, main and replica
+     - 2
      - 18,782 um2
    * - bunip_rect_iamp
      - inverting amplifier
+     - 1
      - 14,814 um2
    * - bunip_rect_cmp
-     - sign comparator
-     - 3,169 um2
+     - sign comparator, dummies beside its input pair
+     - 1
+     - 3,436 um2
    * - bunip_rect_res
-     - input and feedback resistors, MIM capacitors, local bias
-     - 21,149 um2
+     - input and feedback resistors with end dummies, MIM capacitors, local
+       bias
+     - 1
+     - 21,704 um2
 
-The drawn area is 66,837 um2 before the wiring between leaves, which the
-parent ``bunip_rect`` carries as estimated loads. The matched core is shown
-below.
+The six instances take 86,441 um2, and the drawn rectifier measures 290.9 by
+351.2 um (102,157 um2). ON1 and ON2, the sign comparator's switch drives, run
+to the core as a pair between VSS lines, away from the summing node SUM, INV,
+TAP and the followers' nodes. The drawn rectifier is shown below.
 
-.. image:: bunip_rect_core.png
+.. image:: bunip_rect.png
 
-The filter, taps, comparator, oscillator, clock, bias and output stage are
-not drawn.
+The filter, taps, comparator, coil guard, oscillator, clock, bias and output
+stage are not drawn.
 
-9. Model
-========
+10. Model
+=========
 
 ``model/bunip_model.sv`` is a real-number SystemVerilog model of the channel
 with bunip_ctrl instanced in it. It follows the tank envelope, the
@@ -303,7 +353,7 @@ ratios over a level reference of 200 to 400 mV) are in
 tt in the sign-off run of section 4. On a slow approach the model turned
 the output on at Rp = 33.1 kohm and off again at 39.5 kohm.
 
-10. Open items
+11. Open items
 ==============
 
 The specification is met in the sign-off run of section 4, with one part
@@ -312,19 +362,20 @@ the gates bench, where the clock passes an adc and a dac bridge with a 1 ns
 edge. ngspice crosses each edge of the self-timed clock in one time step, and
 the kit's flops then settle either way. The smallest case (``make
 clock-steps``, the gate netlist clocked by bunip_clk for 0.6 ms at tt) left
-15 of 17 counter steps wrong without the bridge and none with it, when it was
-run while building the bench. The longer whole-channel benches run the
+13 of 16 counter steps wrong without the bridge and none of 17 with it, in a
+run on the present controller's netlist. The longer whole-channel benches run the
 controller's RTL through d_cosim. The row stands in ``signoff/pending`` with
 this reason.
 
 The following are estimated rather than simulated:
 
-- the wiring between the rectifier's leaves, which the parent ``bunip_rect``
-  carries as estimated capacitance, and the wire loads of every schematic
-  block;
+- the wire loads of every schematic block, and the wiring between the
+  channel's blocks, which the top level carries as estimated capacitance;
 - wire resistance, because extraction is capacitance only;
 - the ramp bias of the trip and release ratios (section 4).
 
 The gates bench, the model's parameters and the logic's flow ran at tt or at
-their own corners as section 4 states. The channel has no reference monitor
-yet, so a missing level reference leaves the switch blind to any target.
+their own corners as section 4 states. The model's oscillator does not hold
+the restart aid. The channel has no reference monitor yet, so a missing
+level reference leaves the switch blind to any target, and a short from LC
+to VDD is not detected.

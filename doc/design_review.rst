@@ -169,9 +169,10 @@ is in place.
        dac bridge with a 1 ns edge, and the pending row
        channel-logic-transistors states ngspice's limit with its smallest
        case (doc/notes/38-clock-step-control.rst).
-     - gates bench at tt (gates_rest_on); ``make clock-steps``: 15 of 17
-       counter steps wrong with the direct clock, 0 of 17 through the
-       bridge (tt, kit cell SPICE)
+     - gates bench at tt (gates_step_on since the controller takes the coil
+       fault); ``make clock-steps``: 15 of 17 counter steps wrong with the
+       direct clock, 0 of 17 through the bridge (tt, kit cell SPICE), and
+       13 of 16 and 0 of 17 again on the present controller's netlist
    * - C6
      - The d_cosim stand-in drives bunip_out from an ideal bridge and loads
        CLK and DET with nothing.
@@ -289,3 +290,123 @@ from the plan with its reason. None has had a review of its own yet.
        every clock edge cost about 400 Newton iterations
        (doc/notes/17-clk-schmitt.rst).
      - channel and damped benches
+   * - The controller's blanking ends once the tank reads undamped (at least
+       128 and at most 384 clock cycles), and the controller takes a FAULT
+       input from the coil guard.
+     - A fixed 128-cycle blanking let a tank that came up late read as a
+       target (E10, doc/notes/51-blanking-late-tank.rst). A tank that never
+       starts now reads as damped only at the timeout, 7.0 to 13.4 ms after
+       reset over the clock's range.
+     - iref_ramp and damped benches at every corner; logic bench
+   * - bunip_guard (new) compares LC's average with a copy of the VB
+       reference 65 mV below VB and flags a coil fault.
+     - An open coil read as no target and a shorted coil stopped the channel
+       (E9, doc/notes/43-coil-short-bias.rst and
+       44-coil-open-no-target.rst). The guard loads the tank with 24 Mohm.
+     - coil_open and coil_short benches at every corner; FAULT stays low in
+       the channel and damped benches (fault_max_v)
+   * - The bias cascodes of bunip_bias take their gate from vref, the VB
+       buffer's input, rather than from VB, and the VB buffer's source current
+       is limited to about 50 uA.
+     - With LC shorted to ground VB falls to 0 V, and every cascoded bias
+       turned off with it while the buffer drew 2.9 mA
+       (doc/notes/43-coil-short-bias.rst and 45-vb-limit-margin.rst).
+     - coil_short bench (supply current); stab bench (stability_vb)
+   * - bunip_osc takes DET. While DET is high its preamplifier loads rise
+       from 270 kohm to 3.24 Mohm and a 100 nA servo holds the drive nodes'
+       offset.
+     - A target that stopped the oscillation left it to restart from the
+       noise floor, 41.5 to 48.7 cycles (E11,
+       doc/notes/47-osc-restart-from-noise.rst and 48-osc-boost-offset.rst).
+     - recovery bench at every corner (recovery_latency); osc bench
+       (osc_amplitude) with DET low
+   * - The gates bench starts at Q 40 and steps to Q 3 after blanking, where
+       it started at Q 3.
+     - From rest at Q 3 the output now waits for the 384-cycle timeout, a run
+       that the gate netlist cannot afford in CI. The step case ends blanking
+       by the undamped path and turns the output on. The timeout path is run
+       at every corner by the damped bench with the controller's RTL.
+     - gates bench (gates_step_on)
+   * - The rectifier's parent bunip_rect is drawn and is the listed drawn
+       cell. Its leaves are placed in it as instances.
+     - Its wiring was estimated and hid an offset that the replica does not
+       share (E2). The extraction now holds it, and the stab and model
+       benches cut the rectifier's loops in the flat extraction
+       (doc/notes/39-layout-parent-loop-cut.rst).
+     - signoff/bunip_rect.toml (DRC, LVS, rect_dc_error_extracted,
+       coupling_on1_sum, parent_sum_via)
+
+5. Review of the signed-off channel
+===================================
+
+The signed-off channel was reviewed by running the README's commands from a
+fresh clone, measuring the layout and running copies of the decks on the
+cases below. The findings that this landing covers are listed with the runs
+that now cover them. E3 to E8 and E12 to E16 are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - In a fresh clone ``make channel`` stopped on a missing
+       build/gds/bunip_rect_res.gds and ``make logic`` could not open its vvp
+       image. The README had no set-up section, and its area counted five
+       leaves where six instances are placed.
+     - minor
+     - ``make channel`` builds the controller and the GDS first, and the
+       logic script runs vvp on an absolute image path. The README has a
+       set-up section, record targets run one job unless told otherwise and
+       name the tracked files that they rewrite, and the area is given by
+       instance.
+     - tests/test_readme.py runs ``make channel`` and ``make logic``, as the
+       README gives them, in a fresh clone of the committed tree (make test)
+   * - E2
+     - The parent bunip_rect was undrawn, its wiring eight capacitors to
+       ground. 3 fF from ON1 to SUM moved the DC error at 100 mV from 0.22%
+       to 0.48%, an offset that the replica does not share. The resistor
+       leaf's end strips had no dummy neighbours.
+     - serious
+     - The parent is drawn by layout/bunip_rect.py with ON1 and ON2 run
+       between VSS lines away from SUM, INV, TAP and the followers' nodes, and
+       is the listed drawn cell in both configurations. The resistor leaf has
+       a dummy strip at each end, the sign comparator's pair has dummies, and
+       the parent's wire estimates are gone.
+     - signoff/bunip_rect.toml: DRC, LVS and rect_dc_error_extracted on the
+       whole drawn rectifier at every corner; coupling_on1_sum (the drawn
+       ON1 to SUM coupling against 5 fF planted); the layout fault
+       parent_sum_via, caught by LVS
+   * - E9
+     - With the coil open LC fell to 65 mV, det stayed low and OUT stayed at
+       its off level. With LC shorted to ground VB fell to 0 V and the biases
+       cascoded from it turned off.
+     - serious
+     - bunip_guard flags LC's average below VB, the controller reads the
+       flag as a damped tank and ends blanking at 128 cycles, and the biases
+       no longer depend on VB. The output turns on (2 mA), the channel's safe
+       state.
+     - coil_open_safe and coil_short_safe at every corner
+   * - E10
+     - IREF rising over 6 ms at Q 40 gave OUT at 2 mA from 3.67 to 5.95 ms,
+       because blanking ended on a cycle count while the tank was still small.
+     - serious
+     - Blanking ends once the debounced decision reads undamped, after at
+       least 128 cycles, with a 384-cycle timeout for a tank that never
+       starts.
+     - iref_ramp_pulse_free at every corner; the logic bench's late-tank
+       check at three clocks; the planted logic fault ctrl_blank_minimum,
+       caught by logic_bench
+   * - E11
+     - After 1.5 ms of a Q 1 target the oscillation decayed to about 1 uV,
+       and OUT turned off 41.1 cycles (tt) and 48.3 cycles (ff_hot) after
+       the target left.
+     - serious
+     - While DET is high the oscillator's preamplifier gain rises about
+       fourfold, with an offset servo, so a heavily damped tank keeps
+       oscillating at a few millivolts and restarts from there.
+     - recovery_latency (at most 40 cycles) at every corner

@@ -11,6 +11,13 @@ are ratios to the reference. A hysteretic comparator and a small synthesised
 controller, clocked by an on-chip RC oscillator, switch a mirrored loop
 current from 0.4 mA to 2 mA when a metal target damps the tank.
 
+A coil guard flags an open or shorted coil, which the controller reads as a
+damped tank, so the output goes to its on level, and blanking after reset
+lasts until the tank has been seen undamped, so a tank that comes up late
+gives no false output. While the output reads a target, the oscillator runs
+at a higher preamplifier gain, so a tank stopped by a heavy target restarts
+within the specification's 40 cycles.
+
 ## 1. Block diagram
 
 ```
@@ -50,27 +57,35 @@ The datasheet is `doc/datasheet.rst`. The real-number model of the channel is
 ## 2. Layout
 
 The rectifier and its replica are drawn by one klayout.db script,
-`layout/bunip_rect.py`, which writes one GDS a leaf under `build/gds/`
-(`make gds`). Every device size is a parameter at the top of the script. The
-five leaves and their drawn areas, as signoff's LVS reports them, are listed
-below.
+`layout/bunip_rect.py`, which writes one GDS a cell under `build/gds/`
+(`make gds`): the five leaves, and the parent `bunip_rect`, which places them
+as instances and draws the wiring between them. The parent is the drawn cell
+that both sign-off configurations list, and its extraction holds that wiring.
+Every device size is a parameter at the top of the script. The leaves and
+their areas (bounding boxes in the GDS the script writes) are listed below.
 
-| leaf | content | area |
-|------|---------|------|
-| bunip_rect_core | six followers in one common-centroid row with dummies, drain switches, eight sink units in one array, one guard ring | 8,923 um2 |
-| bunip_rect_famp | follower amplifier (one layout, used twice), PMOS-lvt pair A B B A A B B A | 18,782 um2 |
-| bunip_rect_iamp | inverting amplifier, NMOS pair A B B A | 14,814 um2 |
-| bunip_rect_cmp  | sign comparator and break-before-make gates | 3,169 um2 |
-| bunip_rect_res  | R_in and R_f as sixteen interleaved res_high_po strips, two MIM capacitors, local bias | 21,149 um2 |
+| leaf | content | instances | area |
+|------|---------|-----------|------|
+| bunip_rect_core | six followers in one common-centroid row with dummies, drain switches, eight sink units in one array, one guard ring | 1 | 8,923 um2 |
+| bunip_rect_famp | follower amplifier, main and replica, PMOS-lvt pair A B B A A B B A | 2 | 18,782 um2 |
+| bunip_rect_iamp | inverting amplifier, NMOS pair A B B A | 1 | 14,814 um2 |
+| bunip_rect_cmp  | sign comparator with a dummy beside each input device, break-before-make gates | 1 | 3,436 um2 |
+| bunip_rect_res  | R_in and R_f as sixteen interleaved res_high_po strips with a dummy strip at each end, two MIM capacitors, local bias under the strips | 1 | 21,704 um2 |
 
-The drawn area is 66,837 um2 in all, before the wiring between leaves, which
-the parent `bunip_rect` still carries as estimated loads. Main and replica
-are mirror-symmetric about the row's centre in the core, so that M3 shares
-its centroid with M1 and M2 and M3r with M1r. The pictures are
-`doc/bunip_rect_core.png` and the other `doc/bunip_rect_*.png` files
+The six instances take 86,441 um2, and the parent is 290.9 by 351.2 um
+(102,157 um2). From bottom to top it holds the resistors, the inverting
+amplifier, the main follower amplifier, the core with the sign comparator on
+its replica side, and the replica follower amplifier turned by 180 degrees.
+ON1 and ON2 run from the comparator to the core as a pair between VSS lines,
+and the replica's nets leave the core downwards, so no high-impedance node
+crosses them. In the extraction ON1 and ON2 couple 0 aF to SUM, S, S3, SR,
+S3R, TAP, RECT and REPL, and 5.3 aF from ON2 to INV. Main and replica are
+mirror-symmetric about the row's centre in the core, so that M3 shares its
+centroid with M1 and M2 and M3r with M1r. The pictures are
+`doc/bunip_rect.png` and the `doc/bunip_rect_*.png` files of the leaves
 (`make layout-png`).
 
-![bunip_rect_core](doc/bunip_rect_core.png)
+![bunip_rect](doc/bunip_rect.png)
 
 ## 3. Results
 
