@@ -110,11 +110,11 @@ capacitors, 1.98 V, 105 C).
 The table below gives every row of the specification and of the project's
 own sign-off configuration, with its limit and the least, typical and
 greatest value over the corners, sweeps and samples of one sign-off run, the
-``.ci/run`` (``make check``) in a clean clone of commit 7ff18b3 on 24 December
+``.ci/run`` (``make check``) in a clean clone of commit c82bcb3 on 24 December
 2026. That run ended SIGNOFF PASS on both configurations, and the table is
 written from its figures by ``scripts/characteristics.py``. The typical column is the tt value where the row has
-exactly one. In every bench the rectifier's five leaves are simulated from
-their extracted layout (capacitance only), and every other block from its
+exactly one. In every bench the drawn rectifier, its five leaves and the wiring
+between them, is simulated from its extracted layout (capacitance only), and every other block from its
 schematic with junction areas and estimated wire loads, which the source
 column states. The trip sigma row is the sample sigma of 30 fixed-seed
 mismatch samples at tt. The ratio rows are read on an 8 mV/ms ramp of the
@@ -174,6 +174,9 @@ The curves below come from ``make plots``, which runs the benches of
 rectifier is in a bench its five leaves are extracted, and every other block
 is simulated from its schematic. Each plot's caption line names its bench,
 corners and netlists, and ``doc/plots.rst`` quotes the figures of that run.
+The plots were made before the rectifier's parent was drawn and before the
+coil guard, the bias changes and the oscillator's restart aid were added,
+and ``make plots`` has not been run again since.
 
 The start-up and switching sequence at tt is shown below. The channel starts
 from rest, a Q 13 target steps in at 6 ms and the tank returns to Q 40 at
@@ -231,7 +234,8 @@ the debounced decision reads undamped, or a coil fault is flagged, and at the
 latest after 384 cycles. A tank that comes up late, as it does while IREF is
 still rising, therefore never gives an output pulse, and a tank that never
 starts (a heavy target at power-up) reads as damped when the timeout ends
-blanking, 9.65 ms after power-up in the damped bench at tt. After blanking,
+blanking, 9.68 ms after power-up in the damped bench at tt and 7.95 to
+11.60 ms over the three corners (sign-off run of section 4). After blanking,
 out_on follows the debounced decision, which is det or the coil guard's
 fault flag held for 4 cycles. The clock ran at 39.4 kHz at tt in the
 sign-off run of section 4 (schematic), and at 28.7 to 54.7 kHz over the
@@ -268,7 +272,8 @@ With LC shorted to ground the coil holds VB at ground too. The block biases
 are cascoded from the VB buffer's own reference rather than from VB, so the
 clock, the comparator, the guard and the output stage keep running, and the
 VB buffer's source current is limited to about 50 uA, so the channel draws
-about 0.1 mA from VDD in that state. A short from LC to VDD is not detected.
+91 to 103 uA from VDD in that state over the three corners (coil_short
+bench, sign-off run of section 4). A short from LC to VDD is not detected.
 
 Blanking after reset lasts at least 128 and at most 384 clock cycles. It ends
 at the first clock edge at which the debounced decision reads undamped or a

@@ -78,7 +78,7 @@ a run that exists in this project.
        bench on the extracted netlist at all four amplitudes and every
        corner.
      - rect_dc_error_extracted; the planted layout fault core_tie_contact,
-       caught by LVS
+       caught by LVS, now parent_sum_via in the drawn parent (E2)
 
 2. Findings on the first landing
 ================================
@@ -149,7 +149,8 @@ is in place.
      - All five leaves are drawn, and every bench of the channel simulates
        them extracted through their layout keys in signoff/bunip.toml.
      - DRC and LVS of the five leaves in signoff/bunip_rect.toml, and
-       rect_dc_error_extracted
+       rect_dc_error_extracted; since E2 the parent that holds them is the
+       drawn cell
    * - D4
      - The repairs, the crossings, the mismatch decision and the layout
        depend on each other.
@@ -410,3 +411,13 @@ that now cover them. E3 to E8 and E12 to E16 are not covered yet.
        fourfold, with an offset servo, so a heavily damped tank keeps
        oscillating at a few millivolts and restarts from there.
      - recovery_latency (at most 40 cycles) at every corner
+
+The covering rows all passed in the ``.ci/run`` of commit c82bcb3 (clean
+clone, 24 December 2026, rectifier extracted). Over tt, ss_cold and ff_hot
+the recovery took 25.2 to 26.5 cycles (41.5, 37.5 and 48.7 before the
+restart aid, recovery bench runs while building it), the coil benches turned
+the output on with FAULT high at every corner, the shorted coil drew 91 to
+103 uA from VDD, and the IREF ramp gave no output pulse (loop current at
+most 0.406 mA). The coupling bench read 0 aF of drawn ON1 to SUM coupling,
+so its shift was 0.000%, against +0.426% at 100 mV for 5 fF planted. The
+fresh-clone test of E1 passed in the same run.

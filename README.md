@@ -78,9 +78,11 @@ amplifier, the main follower amplifier, the core with the sign comparator on
 its replica side, and the replica follower amplifier turned by 180 degrees.
 ON1 and ON2 run from the comparator to the core as a pair between VSS lines,
 and the replica's nets leave the core downwards, so no high-impedance node
-crosses them. In the extraction ON1 and ON2 couple 0 aF to SUM, S, S3, SR,
-S3R, TAP, RECT and REPL, and 5.3 aF from ON2 to INV. Main and replica are
-mirror-symmetric about the row's centre in the core, so that M3 shares its
+crosses them. The extraction of the last sign-off run of `signoff/bunip_rect.toml`
+while the parent was drawn couples ON1 and ON2 by
+0 aF to SUM, S, S3, SR, S3R, TAP, RECT and REPL, and by 5.3 aF from ON2 to
+INV, and the coupling bench of the CI run of section 3 reads 0 aF from ON1
+to SUM. Main and replica are mirror-symmetric about the row's centre in the core, so that M3 shares its
 centroid with M1 and M2 and M3r with M1r. The pictures are
 `doc/bunip_rect.png` and the `doc/bunip_rect_*.png` files of the leaves
 (`make layout-png`).
@@ -90,13 +92,15 @@ centroid with M1 and M2 and M3r with M1r. The pictures are
 ## 3. Results
 
 The table below gives the figures of one `.ci/run` (`make check`) in a clean
-clone of commit 7ff18b3, run on 24 December 2026 from 07:48 to 08:08 UTC on
-8 cores. `signoff run` ended SIGNOFF PASS on `signoff/bunip.toml` (32 of 32
-rows, all three planted faults caught) and on `signoff/bunip_rect.toml` (DRC,
-LVS and extraction of the five drawn leaves, the rectifier row at every
-corner, the planted layout fault caught). The datasheet
-(`doc/datasheet.rst`) gives the same figures with their least, typical and
-greatest values. In every bench the rectifier's five leaves are simulated
+clone of commit c82bcb3 beside the project, with an empty HOME, run on
+24 December 2026 from 17:28 to 18:22 UTC on 8 cores (53 minutes, over the
+30 minutes that CI aims at). `signoff run` ended SIGNOFF PASS on
+`signoff/bunip.toml` (36 of 36 rows, all four planted faults caught) and on
+`signoff/bunip_rect.toml` (DRC, LVS and extraction of the drawn rectifier,
+the rectifier row at every corner, the coupling row, the planted layout
+fault caught). The datasheet (`doc/datasheet.rst`) gives the same figures
+with their least, typical and greatest values. In every bench the drawn
+rectifier (its five leaves and the wiring between them) is simulated
 extracted (capacitance only) and every other block from its schematic with
 junction areas and estimated wire loads, so the source column reads "rect
 extracted" where the rectifier is in the bench and "schematic" where it is
@@ -106,39 +110,44 @@ ff_hot is ff, 1.98 V, 105 C.
 | row | limit | tt | tt, ss_cold and ff_hot | bench | source |
 |-----|-------|----|------------------------|-------|--------|
 | oscillator starts from rest | 1 | 1 | 1 at every corner | osc | rect extracted |
-| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.7 mV | 299.0 to 299.7 mV | osc | rect extracted |
+| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.2 mV | 298.5 to 299.2 mV | osc | rect extracted |
 | output off, on after Q 13, off after Q 40 (tt) | 1 | 1 | tt only | channel | rect extracted |
-| cycles from the Q 13 step to on | 0 to 40 | 8.5 | 7.7 to 9.6 | channel | rect extracted |
-| cycles from the Q 40 step to off | 0 to 40 | 20.9 | 19.9 to 21.5 | channel | rect extracted |
-| rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.06 to 0.22 % | 0.05 to 0.33 % | rect | rect extracted |
-| rectifier DC error, drawn leaves extracted | -3 to 3 % | 0.06 to 0.22 % | 0.05 to 0.33 % | rect | rect extracted |
-| trip amplitude sigma, 30 samples | at most 2 mV | 1.79 mV | tt only | trip | rect extracted |
+| cycles from the Q 13 step to on | 0 to 40 | 9.0 | 7.8 to 9.9 | channel | rect extracted |
+| cycles from the Q 40 step to off | 0 to 40 | 20.7 | 20.1 to 21.9 | channel | rect extracted |
+| rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.05 to 0.20 % | 0.04 to 0.30 % | rect | rect extracted |
+| rectifier DC error, whole drawn rectifier extracted | -3 to 3 % | 0.05 to 0.20 % | 0.04 to 0.30 % | rect | rect extracted |
+| trip amplitude sigma, 30 samples | at most 2 mV | 1.52 mV | tt only | trip | rect extracted |
 | trip ratio | 0.647 to 0.687 | 0.6687 | tt only | trip | rect extracted |
 | release ratio | 0.776 to 0.824 | 0.7991 | tt only | trip | rect extracted |
-| trip ratio drift (supply, temperature) | -3 to 3 % | -0.03 to 0.10 % | -0.11 to 0.11 % | drift | rect extracted |
-| release ratio drift | -3 to 3 % | -0.07 to -0.01 % | -0.07 to 0.07 % | drift | rect extracted |
-| trip ratio drift, stretch | -1 to 1 % | -0.03 to 0.10 % | -0.11 to 0.11 % | drift | rect extracted |
-| loop current, off, OUT 0.5 to 1.5 V | 0.36 to 0.44 mA | 0.403 to 0.405 mA | 0.402 to 0.407 mA | out | schematic |
-| loop current, on, OUT 0.5 to 1.5 V | 1.8 to 2.2 mA | 2.016 to 2.023 mA | 2.009 to 2.033 mA | out | schematic |
-| core supply current | at most 120 uA | 66.4 uA | tt only | idd | rect extracted |
-| phase margin, inverting amplifier | at least 45 deg | 55.0 deg | 47.8 to 62.2 deg | stab | rect extracted |
-| phase margin, follower | at least 45 deg | 69.1 deg | 53.0 to 87.1 deg | stab | rect extracted |
-| phase margin, replica follower | at least 45 deg | 63.7 deg | 47.7 to 80.3 deg | stab | rect extracted |
-| phase margin, VB buffer with tank | at least 45 deg | 74.4 deg | 70.8 to 80.3 deg | stab | rect extracted |
-| model trip amplitude against the transistors | -2 to 2 % | 0.35 % | 0.21 to 0.50 % | model | model against rect extracted |
+| trip ratio drift (supply, temperature) | -3 to 3 % | | -0.04 to 0.11 % | drift | rect extracted |
+| release ratio drift | -3 to 3 % | | -0.07 to 0.08 % | drift | rect extracted |
+| trip ratio drift, stretch | -1 to 1 % | | -0.04 to 0.11 % | drift | rect extracted |
+| loop current, off, OUT 0.5 to 1.5 V | 0.36 to 0.44 mA | | 0.402 to 0.407 mA | out | schematic |
+| loop current, on, OUT 0.5 to 1.5 V | 1.8 to 2.2 mA | | 2.01 to 2.03 mA | out | schematic |
+| core supply current | at most 120 uA | 70.6 uA | tt only | idd | rect extracted |
+| phase margin, inverting amplifier | at least 45 deg | 55.2 deg | 47.8 to 62.5 deg | stab | rect extracted |
+| phase margin, follower | at least 45 deg | 69.0 deg | 52.9 to 87.0 deg | stab | rect extracted |
+| phase margin, replica follower | at least 45 deg | 63.4 deg | 47.4 to 79.9 deg | stab | rect extracted |
+| phase margin, VB buffer with tank | at least 45 deg | 93.3 deg | 84.3 to 101.4 deg | stab | rect extracted |
+| model trip amplitude against the transistors | -2 to 2 % | 0.36 % | 0.22 to 0.52 % | model | model against rect extracted |
 | failed checks of the logic bench | 0 | 0 | one run | logic | model and RTL (Icarus) |
 | unknown out_on values after reset | 0 | 0 | one run | logic | RTL (Icarus) |
 | routing and DRC violations of the logic | 0 | 0 | one run | flow | routed logic |
-| setup slack, slow corner, 5% derate | at least 0 ns | 7998.5 ns | one run | flow | routed logic |
-| hold slack, slow corner, 5% derate | at least 0 ns | 0.676 ns | one run | flow | routed logic |
+| setup slack, slow corner, 5% derate | at least 0 ns | 7998.4 ns | one run | flow | routed logic |
+| hold slack, slow corner, 5% derate | at least 0 ns | 0.677 ns | one run | flow | routed logic |
 | setup slack, fast corner, 5% derate | at least 0 ns | 7999.5 ns | one run | flow | routed logic |
-| hold slack, fast corner, 5% derate | at least 0 ns | 0.205 ns | one run | flow | routed logic |
+| hold slack, fast corner, 5% derate | at least 0 ns | 0.206 ns | one run | flow | routed logic |
 | output on from rest at Q 3 (project row) | 1 | 1 | 1 at every corner | damped | rect extracted |
 | output on after a step to Q 3 (project row) | 1 | 1 | 1 at every corner | damped | rect extracted |
-| output on from rest at Q 3, logic as kit cells (project row) | 1 | 1 | tt only | gates | rect extracted, logic as extracted kit cells |
+| output off through blanking and on after a step to Q 3, logic as kit cells (project row) | 1 | 1 | tt only | gates | rect extracted, logic as extracted kit cells |
 | trip ratio at every corner (project row) | 0.647 to 0.687 | 0.6687 | 0.6685 to 0.6695 | trip | rect extracted |
-| release ratio at every corner (project row) | 0.776 to 0.824 | 0.7991 | 0.7981 to 0.7991 | trip | rect extracted |
+| release ratio at every corner (project row) | 0.776 to 0.824 | 0.7991 | 0.7982 to 0.7994 | trip | rect extracted |
 | logic clock (project row) | 25 to 60 kHz | 39.4 kHz | 33.0 to 47.7 kHz | clk | schematic |
+| no output pulse while IREF rises over 6 ms (project row) | 1 | 1 | 1 at every corner | iref_ramp | rect extracted |
+| coil open from power-up, output on (project row) | 1 | 1 | 1 at every corner | coil_open | rect extracted |
+| LC shorted to ground from power-up, output on (project row) | 1 | 1 | 1 at every corner | coil_short | rect extracted |
+| cycles to off after 1.5 ms of a Q 1 target (project row) | 0 to 40 | 25.8 | 25.2 to 26.5 | recovery | rect extracted |
+| 5 fF planted from ON1 to SUM against the drawn coupling (project row) | at least 0.1 % | 0.426 % | tt only | coupling | rect extracted |
 
 The flow's slack is taken against a 10 us clock constraint, while the
 fastest clock over the corners and crossings has an 18.3 us period. The
@@ -146,26 +155,40 @@ flow's slow corner is the kit's ss Liberty at 100 C and 1.60 V and its fast
 corner the ff Liberty at -40 C and 1.95 V, because the kit has no Liberty at
 1.62 or 1.98 V.
 
+Other figures printed by the same run are given below.
+
+| figure | tt | ss_cold | ff_hot | bench |
+|--------|----|---------|--------|-------|
+| LC with the coil open | 64.1 mV | 36.7 mV | 99.0 mV | coil_open |
+| VDD current with LC shorted to ground | 98.5 uA | 91.2 uA | 102.6 uA | coil_short |
+| output on after reset at Q 3 (blanking timeout) | 9.68 ms | 11.60 ms | 7.95 ms | damped |
+| tank amplitude held under the Q 1 target | 6.0 mV | 6.6 mV | 3.7 mV | recovery |
+| highest FAULT level after 1 ms, Q 40 and Q 13 | 6.6 uV | 3.8 nV | 1.3 mV | channel |
+| rectifier DC error at 100 mV with the drawn ON1 to SUM coupling (0 aF) removed, and with 5 fF added | 0.200 %, +0.000 and +0.426 % | | | coupling |
+
 The planted faults and the rows that caught them in that run are listed
 below.
 
 | fault | slip | caught by |
 |-------|------|-----------|
-| vb_miller_to_vss | VB buffer's Miller capacitor returned to VSS | stability_vb, 5.8 deg at ff_hot |
+| vb_miller_to_vss | VB buffer's Miller capacitor returned to VSS | stability_vb, 37.8 deg at ff_hot |
 | trip_tap_length | trip tap's bottom resistor 100 um short, k_trip 0.428 to 0.395 | trip_ratio_typical, no trip inside the bench's sweep |
 | ctrl_sync_reset | output register of bunip_ctrl reset synchronously | logic_reset, 17,500 unknown points |
-| core_tie_contact | the contact of M2r's gate tie to VSS left out of the drawn core | LVS of bunip_rect_core |
+| ctrl_blank_minimum | blanking ends at 128 cycles whatever the tank reads | logic_bench, 9 failed checks |
+| parent_sum_via | the via that lands SUM on the inverting amplifier's input left out of the drawn parent | LVS of bunip_rect, SUM split in two |
 
-signoff's own table (`spec/table.md` of the run) calls every one of these
-figures "met on the schematic", because each bench also holds blocks that
-are not drawn. The run decks take the five rectifier leaves from Magic's
-extraction, and no run log redefines a drawn cell. The trip sigma of 30
-samples rose from 1.49 mV on the schematic (the same seeds, `make mismatch`
-before the leaves were drawn) to 1.79 mV with the leaves extracted. The same
-seed need not draw the same mismatch on both netlists, because the drawn
-leaves split several devices into fingers. With the leaves extracted,
-`make mismatch` reads 1.605 mV over 100 samples at tt, whose 95% upper bound
-is 1.820 mV, and 1.822 mV over 30 samples at ss_cold (`doc/mismatch.rst`).
+The VB buffer's current limit raised its phase margin, so vb_miller_to_vss
+now fails stability_vb at ff_hot alone (37.8 deg), where it read 5.8 deg
+before. signoff's own table (`spec/table.md` of the run) calls every
+figure of `signoff/bunip.toml` "met on the schematic", because each bench
+also holds blocks that are not drawn. The run decks take bunip_rect from
+Magic's extraction. The trip sigma of 30 samples read 1.79 mV with the five
+leaves extracted and the wiring estimated, and 1.52 mV with the whole
+rectifier drawn and the bias, guard and oscillator changes of this landing.
+The same seed need not draw the same mismatch on both netlists. `make
+mismatch` has not been run again since the leaves were drawn
+(`doc/mismatch.rst`: 1.605 mV over 100 samples at tt, 95% upper bound
+1.820 mV, and 1.822 mV over 30 samples at ss_cold, on the earlier netlist).
 
 The trip bench reads trip and release on a ramp of the tank amplitude at
 8 mV/ms, and the filter's group delay of about 105 us lags that ramp by about
@@ -175,14 +198,16 @@ estimate from the filter's group delay and not a run. A run at half the ramp
 rate moved both figures by less than 0.3%.
 
 The core supply current includes the 10 uA of IREF, which the bench feeds from
-VDD, and the output buffer cell and pin loads of the d_cosim stand-in. The
-controller's own cells drew 0.016 uA in the gates bench of the same run
-(ctrl_idd_ua, tt), not counting the clock pins, which the clock bridge
-drives.
+VDD, and the output buffer cell and pin loads of the d_cosim stand-in. It
+rose from 66.4 uA with the coil guard (about 3 uA) and the VB buffer's limit
+bias (1 uA). The controller's own cells drew 0.022 uA in the gates bench of
+the same run (ctrl_idd_ua, tt), not counting the clock pins, which the clock
+bridge drives.
 
 The crossings (ss at -40 C and ff and ss at 105 C, all at 1.62 V, with the
 passives against the transistors) are recorded in `doc/crossings.rst` from the
-schematic, every row met after the clock's charge switch was lengthened. The
+schematic, every row met after the clock's charge switch was lengthened. They
+were run before this landing's changes and have not been run again. The
 stab bench was also run at the four crossings with the rectifier extracted
 (`signoff sim signoff/crossings/bunip.toml stab --corner ss_cold_rclow,ff_hot_lv_rclow,ff_hot_lv_rchigh,ss_hot_lv_rchigh --samples 0`),
 and its lowest margin was 47.7 deg (replica follower, ff, 1.62 V, 105 C,
@@ -266,7 +291,8 @@ changes the working tree.
 and fast-hot corners, with 30 fixed-seed mismatch samples for the trip sigma,
 and holds each figure to the specification. `signoff run
 signoff/bunip_rect.toml` runs DRC (the kit's KLayout deck and Magic), LVS
-(Magic and Netgen) and extraction of the five drawn rectifier leaves, and the
-rect bench on them at every corner and four amplitudes. Each run's last line
+(Magic and Netgen) and extraction of the drawn rectifier bunip_rect, the
+rect bench on it at every corner and four amplitudes, and the coupling bench
+at tt. Each run's last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
