@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import model
+import stab
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,17 +34,10 @@ class CouplingError(Exception):
 
 def cell_span(lines, cell):
     """Line numbers of one subcircuit's .subckt and .ends."""
-    start = None
-    for number, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            start = number
-        elif head == ".ends" and start is not None:
-            return start, number
-    raise CouplingError(f"the netlist has no subcircuit {cell}")
+    try:
+        return stab.subckt_span(lines, cell)
+    except stab.StabError as error:
+        raise CouplingError(str(error)) from None
 
 
 def check_flat(lines, start, end, cell):

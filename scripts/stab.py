@@ -118,23 +118,13 @@ def insert_flat_probe(text, subckt, instance, net, names, drives=False):
         return node not in nets and not node.startswith(prefixes) and node != "0"
 
     lines = text.split("\n")
-    inside, end, elements = False, None, []
-    for number, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == subckt.lower()
-        elif head == ".ends" and inside:
-            end = number
-            break
-        elif inside:
-            nodes = element_nodes(words)
-            if nodes:
-                elements.append((number, words, nodes, [words[index].lower() for index in nodes]))
-    if end is None:
-        raise StabError(f"the netlist has no subcircuit {subckt}")
+    start, end = subckt_span(lines, subckt)
+    elements = []
+    for number in range(start + 1, end):
+        words = lines[number].split()
+        nodes = element_nodes(words) if words else []
+        if nodes:
+            elements.append((number, words, nodes, [words[index].lower() for index in nodes]))
 
     # extractor's nets to the devices on them
     devices = {}
@@ -177,6 +167,21 @@ def insert_flat_probe(text, subckt, instance, net, names, drives=False):
         f"itian 0 {load} dc 0 ac {{tian_i}}",
     ]
     return "\n".join(lines), driver, load
+
+
+def subckt_span(lines, subckt):
+    """Line numbers of one subcircuit's .subckt and its .ends."""
+    start = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            start = number
+        elif head == ".ends" and start is not None:
+            return start, number
+    raise StabError(f"the netlist has no subcircuit {subckt}")
 
 
 def schematic_names(text, subckt):
