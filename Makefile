@@ -25,12 +25,12 @@ $(CTRL)/bunip_ctrl.json: rtl/bunip_ctrl.sv syn/bunip_ctrl.ys $(CTRL)/typical.lib
 
 $(CTRL)/bunip_ctrl.spice: $(CTRL)/bunip_ctrl.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
-	    --top bunip_ctrl --ports "clk rst_n det fault out_on VDD VSS"
+	    --top bunip_ctrl --ports "clk rst_n det fault ref_ok out_on VDD VSS"
 
 # the same gates under another name, for benches whose own bunip_ctrl wraps them
 $(CTRL)/bunip_ctrl_gates.spice: $(CTRL)/bunip_ctrl.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
-	    --top bunip_ctrl --name bunip_ctrl_gates --ports "clk rst_n det fault out_on VDD VSS"
+	    --top bunip_ctrl --name bunip_ctrl_gates --ports "clk rst_n det fault ref_ok out_on VDD VSS"
 
 # ngspice's vlnggen names the library after the first .v file and refuses
 # to run where an inputs.h lies, so it runs in a folder of its own.
@@ -59,16 +59,17 @@ doc/%.png: $(GDS)/%.gds scripts/layout_png.py
 test: ctrl gds
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# every check of every configuration
+# every check of every configuration, one after another
 signoff: ctrl gds
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \
 	done
 
-check: test
-	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
-	    echo "---- signoff/pending"; cat signoff/pending; exit $$status
+# the tests and every configuration side by side, the cores split between
+# them (CHECK_JOBS_BUNIP, CHECK_JOBS_SAFE), logs in build/check
+check: ctrl gds
+	PYTHON=$(PYTHON) scripts/check.sh
 
 # whole channel at typical, switching sequence
 channel: ctrl gds
@@ -110,11 +111,16 @@ mismatch:
 
 # each block's shortest bench at the crossing corners, one folder a run
 CROSSING_CORNERS := ss_cold_rclow ff_hot_lv_rclow ff_hot_lv_rchigh ss_hot_lv_rchigh
-CROSSING_BENCHES := osc rect trip out stab damped clk
+CROSSING_BENCHES := osc rect trip out stab clk damped_step refmon guard clkmon control
 CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),\
                         $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS_OUT)/$(corner)/$(bench).txt))
-CROSSING_AT_rect := --at amp_pk=100m
-CROSSING_AT_out  := --at vout=0.5
+CROSSING_AT_rect  := --at amp_pk=100m
+CROSSING_AT_out   := --at vout=0.5
+CROSSING_AT_guard := --at iref=10u
+
+# the fail-safe benches come from their own configuration
+CROSSING_SAFE := damped_step refmon guard clkmon control
+crossing_config = signoff/crossings/$(if $(filter $(1),$(CROSSING_SAFE)),bunip_safe,bunip).toml
 
 crossings: ctrl
 	rm -rf $(CROSSINGS_OUT)
@@ -125,7 +131,7 @@ crossing-runs: $(CROSSING_LOGS)
 
 # Each log starts with its command and ends with signoff's exit status, so
 # that a failed or unfinished run is recorded rather than stopping make.
-CROSSING_SIM = $(strip signoff sim signoff/crossings/bunip.toml $(*F) --corner $(*D) \
+CROSSING_SIM = $(strip signoff sim $(call crossing_config,$(*F)) $(*F) --corner $(*D) \
                    --schematic --samples 0 $(CROSSING_AT_$(*F)) -j 1)
 
 $(CROSSINGS_OUT)/%.txt:
@@ -203,4 +209,5 @@ RUN_LABEL ?= the last make check in this folder
 characteristics:
 	$(PYTHON) scripts/characteristics.py doc/characteristics.rst --label "$(RUN_LABEL)" \
 	    --run signoff/bunip.toml build/signoff/bunip/spec/values.csv \
+	    --run signoff/bunip_safe.toml build/signoff/bunip_safe/spec/values.csv \
 	    --run signoff/bunip_rect.toml build/signoff/bunip_rect/spec/values.csv

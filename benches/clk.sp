@@ -16,7 +16,7 @@ rref  vdd   iref 10meg
 
 * bias, with VB loaded as in the channel
 * IOSC is tied to VB, so the bias block's own tail sink loads the VB buffer.
-xbias vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb   vb    0    20p
 
 * clock into the clock pins of the 14 flops

@@ -42,8 +42,9 @@ save v(vdd) v(xdut.fault) v(lc) v(vb) i(vloop)
 tran 0.1u 5.6m 0 0.5u uic
 
 * FAULT and the loop current over the last 0.4 ms
-* A fault ends blanking at the 128th clock edge, 4.9 ms after reset at a
-* 26 kHz clock, and the output then turns on.
+* A held fault ends blanking at the 128th clock edge after the references
+* read valid, 4.7 ms after reset at the slowest clock of the crossings
+* (28.7 kHz), and the output then turns on.
 let tend = time[length(time) - 1]
 let fault_mean = -1
 let i_loop = -1

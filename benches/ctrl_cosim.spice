@@ -4,19 +4,26 @@
 * ngspice steps across the self-timed clock's edges, where the kit's flops
 * settle either way, so the long channel benches run the controller's RTL in
 * Verilator through d_cosim. The input vector is given most significant bit
-* first: fault, det, rst_n, clk.
+* first: ref_ok, fault, det, rst_n, clk.
 
-.subckt bunip_ctrl clk rst_n det fault out_on VDD VSS
+* ngspice cuts the transient tolerance trtol from 7 to 1 wherever an XSPICE
+* device is present, for every node of the circuit. The stand-in's bridges
+* need no such accuracy, so the analog blocks keep the default, which makes
+* a channel run about twice as fast.
+.options xtrtol=7
+
+.subckt bunip_ctrl clk rst_n det fault ref_ok out_on VDD VSS
 
 * flop pin loads
-* Typical Liberty: CLK 1.788 fF on each of 18 dfrtp_1 gives 32.2 fF, and
-* DET and FAULT each drive the D pin of one dfrtp_1, 1.977 fF.
-cclk   clk   VSS 32f
-cdet   det   VSS 2f
-cfault fault VSS 2f
+* Typical Liberty: CLK 1.788 fF on each dfrtp_1, and DET, FAULT and REF_OK
+* each drive the D pin of one dfrtp_1, 1.977 fF.
+cclk   clk    VSS 32f
+cdet   det    VSS 2f
+cfault fault  VSS 2f
+cref   ref_ok VSS 2f
 
-aadc   [clk rst_n det fault] [clk_d rst_d det_d fault_d] ctrl_in
-alogic [fault_d det_d rst_d clk_d] [on_d] ctrl_logic
+aadc   [clk rst_n det fault ref_ok] [clk_d rst_d det_d fault_d ref_d] ctrl_in
+alogic [ref_d fault_d det_d rst_d clk_d] [on_d] ctrl_logic
 adac   [on_d] [on_a] ctrl_out
 
 * output buffer, kit cell as drawn

@@ -22,6 +22,7 @@ module ctrl_reset_tb;
     logic rst_n = 1'b1;
     logic det   = 1'b1;
     logic fault = 1'b0;
+    logic ref_ok = 1'b1;
     logic out_on;
 
     bunip_ctrl dut (
@@ -29,6 +30,7 @@ module ctrl_reset_tb;
         .rst_n  (rst_n),
         .det    (det),
         .fault  (fault),
+        .ref_ok (ref_ok),
         .out_on (out_on)
     );
 

@@ -8,7 +8,8 @@ bunip gates: heavy target after blanking, controller as kit transistors
 .include ctrl_gates.spice
 .include fixture.spice
 .param vdd=1.8
-* The whole channel runs at reltol 1e-3, as in the damped bench.
+* The whole channel runs at reltol 1e-3 and a 1 us maximum step, as in the
+* damped_step bench, because the bench reads levels and edges.
 .options reltol=1e-3 rshunt=1e12 klu
 
 * supplies and references
@@ -35,7 +36,7 @@ xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 .control
 set num_threads=1
 save i(vloop) v(xdut.xctrl.xgates.blank_done) i(v.xdut.xctrl.vsense)
-tran 0.1u 5.6m 0 0.5u uic
+tran 0.1u 4.6m 0 1u uic
 
 * off through blanking, blanking ended before the step, on after it
 * A failed measure leaves its sentinel.
@@ -45,8 +46,8 @@ let i_step = 0
 let i_ctrl = 0
 meas tran t_blank when v(xdut.xctrl.xgates.blank_done)=0.9 rise=1
 meas tran i_before max i(vloop) from=0.3m to=3.6m
-meas tran i_step avg i(vloop) from=5.1m to=5.55m
-meas tran i_ctrl avg i(v.xdut.xctrl.vsense) from=5.1m to=5.55m
+meas tran i_step avg i(vloop) from=4.3m to=4.55m
+meas tran i_ctrl avg i(v.xdut.xctrl.vsense) from=4.3m to=4.55m
 let step_on = (t_blank lt 3.6m) and (i_before lt 1.2m) and (i_step gt 1.2m)
 let ctrl_idd_ua = 1e6 * i_ctrl
 print t_blank step_on ctrl_idd_ua

@@ -15,6 +15,7 @@ module channel_model #(
 ) (
     input  logic rst_n,
     input  logic fault,
+    input  logic ref_ok,
     input  real  rp_ohm,
     input  real  amp_force_v,
     output logic det,
@@ -43,6 +44,7 @@ module channel_model #(
     bunip_model model (
         .rst_n            (rst_n),
         .fault            (fault),
+        .ref_ok           (ref_ok),
         .rp_ohm           (rp_ohm),
         .amp_force_v      (amp_force_v),
         .v_lev            (V_LEV),
@@ -104,6 +106,9 @@ module logic_scenario #(
     localparam real SWITCH_NS    = 40.0 / 20.05e3 * 1.0e9;
     localparam int  BLANK_CYCLES   = 128;
     localparam int  TIMEOUT_CYCLES = 384;
+    localparam int  REF_WAIT_CYCLES = 1024;
+    localparam int  REF_LATE_CYCLES = 600;
+    localparam int  SYNC_CYCLES  = 2;
     localparam int  LATE_CYCLES    = 4;
     localparam int  HOLD_CYCLES  = 4;
     localparam int  QUIET_CYCLES = 10;
@@ -113,6 +118,7 @@ module logic_scenario #(
     logic done     = 1'b0;
 
     logic running_rst_n = 1'b0;
+    logic running_ref   = 1'b1;
     real  running_rp    = RP_Q40_OHM;
     real  running_force = -1.0;
     logic running_det, running_clk, running_on;
@@ -131,9 +137,24 @@ module logic_scenario #(
     logic coil_det, coil_clk, coil_on;
     logic coil_done  = 1'b0;
 
+    logic reflate_rst_n = 1'b0;
+    logic reflate_ref   = 1'b0;
+    logic reflate_det, reflate_clk, reflate_on;
+    logic reflate_done  = 1'b0;
+
+    logic noref_rst_n = 1'b0;
+    logic noref_det, noref_clk, noref_on;
+    logic noref_done  = 1'b0;
+
+    logic blip_rst_n = 1'b0;
+    logic blip_fault = 1'b0;
+    logic blip_det, blip_clk, blip_on;
+    logic blip_done  = 1'b0;
+
     channel_model #(.CLOCK_HZ(CLOCK_HZ)) running (
         .rst_n       (running_rst_n),
         .fault       (1'b0),
+        .ref_ok      (running_ref),
         .rp_ohm      (running_rp),
         .amp_force_v (running_force),
         .det         (running_det),
@@ -144,6 +165,7 @@ module logic_scenario #(
     channel_model #(.CLOCK_HZ(CLOCK_HZ)) dead (
         .rst_n       (dead_rst_n),
         .fault       (1'b0),
+        .ref_ok      (1'b1),
         .rp_ohm      (RP_Q40_OHM),
         .amp_force_v (0.0),
         .det         (dead_det),
@@ -154,6 +176,7 @@ module logic_scenario #(
     channel_model #(.CLOCK_HZ(CLOCK_HZ)) late (
         .rst_n       (late_rst_n),
         .fault       (1'b0),
+        .ref_ok      (1'b1),
         .rp_ohm      (RP_Q40_OHM),
         .amp_force_v (late_force),
         .det         (late_det),
@@ -164,11 +187,47 @@ module logic_scenario #(
     channel_model #(.CLOCK_HZ(CLOCK_HZ)) coil (
         .rst_n       (coil_rst_n),
         .fault       (coil_fault),
+        .ref_ok      (1'b1),
         .rp_ohm      (RP_Q40_OHM),
         .amp_force_v (-1.0),
         .det         (coil_det),
         .clk         (coil_clk),
         .out_on      (coil_on)
+    );
+
+    // A dead tank reads damped in the three below, so the end of blanking
+    // shows as the output turning on.
+    channel_model #(.CLOCK_HZ(CLOCK_HZ)) reflate (
+        .rst_n       (reflate_rst_n),
+        .fault       (1'b0),
+        .ref_ok      (reflate_ref),
+        .rp_ohm      (RP_Q40_OHM),
+        .amp_force_v (0.0),
+        .det         (reflate_det),
+        .clk         (reflate_clk),
+        .out_on      (reflate_on)
+    );
+
+    channel_model #(.CLOCK_HZ(CLOCK_HZ)) noref (
+        .rst_n       (noref_rst_n),
+        .fault       (1'b0),
+        .ref_ok      (1'b0),
+        .rp_ohm      (RP_Q40_OHM),
+        .amp_force_v (0.0),
+        .det         (noref_det),
+        .clk         (noref_clk),
+        .out_on      (noref_on)
+    );
+
+    channel_model #(.CLOCK_HZ(CLOCK_HZ)) blip (
+        .rst_n       (blip_rst_n),
+        .fault       (blip_fault),
+        .ref_ok      (1'b1),
+        .rp_ohm      (RP_Q40_OHM),
+        .amp_force_v (0.0),
+        .det         (blip_det),
+        .clk         (blip_clk),
+        .out_on      (blip_on)
     );
 
     task automatic report(input string name, input logic ok, input string detail);
@@ -256,6 +315,21 @@ module logic_scenario #(
         // chatter with the target present
         check_chatter(1'b0);
 
+        // reference lost and restored with the target present
+        @(negedge running_clk);
+        baseline    = running.changes;
+        running_ref = 1'b0;
+        #((SYNC_CYCLES + HOLD_CYCLES + QUIET_CYCLES) * PERIOD_NS);
+        report("held on while a reference is lost with a target",
+               running.changes == baseline && running_on === 1'b1,
+               $sformatf("output %b, %0d output edges", running_on, running.changes - baseline));
+        @(negedge running_clk);
+        running_ref = 1'b1;
+        #((SYNC_CYCLES + HOLD_CYCLES + QUIET_CYCLES) * PERIOD_NS);
+        report("held on once the reference returns with a target",
+               running.changes == baseline && running_on === 1'b1,
+               $sformatf("output %b, %0d output edges", running_on, running.changes - baseline));
+
         // target leaves
         step_ns    = $realtime;
         baseline     = running.changes;
@@ -264,6 +338,24 @@ module logic_scenario #(
         report("off within 40 tank cycles of the Q 40 step",
                running.changes == baseline + 1 && running_on === 1'b0,
                $sformatf("off after %0.3f ms", (running.fall_ns - step_ns) / MS));
+
+        // reference lost and restored with no target
+        // The loss passes the synchroniser and the debounce like det.
+        @(negedge running_clk);
+        step_ns     = $realtime;
+        baseline    = running.changes;
+        running_ref = 1'b0;
+        #((SYNC_CYCLES + HOLD_CYCLES + LATE_CYCLES) * PERIOD_NS);
+        report("on once a reference is lost",
+               running.changes == baseline + 1 && running_on === 1'b1,
+               $sformatf("on %0.1f cycles after the loss", (running.rise_ns - step_ns) / PERIOD_NS));
+        @(negedge running_clk);
+        step_ns     = $realtime;
+        running_ref = 1'b1;
+        #((SYNC_CYCLES + HOLD_CYCLES + LATE_CYCLES) * PERIOD_NS);
+        report("off once the reference returns",
+               running.changes == baseline + 2 && running_on === 1'b0,
+               $sformatf("off %0.1f cycles after the return", (running.fall_ns - step_ns) / PERIOD_NS));
 
         // reset with the output on
         running_rp = RP_Q13_OHM;
@@ -300,7 +392,7 @@ module logic_scenario #(
                $sformatf("on %0.1f cycles after release",
                          (running.rise_ns - release_ns) / PERIOD_NS));
 
-        wait (dead_done && late_done && coil_done);
+        wait (dead_done && late_done && coil_done && reflate_done && noref_done && blip_done);
         done = 1'b1;
     end
 
@@ -392,6 +484,101 @@ module logic_scenario #(
                $sformatf("off %0.1f cycles after the fault cleared",
                          (coil.fall_ns - coil_clear_ns) / PERIOD_NS));
         coil_done = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // References valid late, with a dead tank
+    // ------------------------------------------------------------------------
+
+    // Neither the minimum blanking nor its timeout may count before the
+    // references read valid, so the timeout ends blanking TIMEOUT_CYCLES
+    // after they do.
+    real reflate_valid_ns;
+    int  reflate_baseline;
+
+    initial begin
+        #(RESET_NS);
+        @(negedge reflate_clk);
+        reflate_rst_n    = 1'b1;
+        reflate_baseline = reflate.changes;
+        #(REF_LATE_CYCLES * PERIOD_NS);
+        @(negedge reflate_clk);
+        reflate_ref      = 1'b1;
+        reflate_valid_ns = $realtime;
+
+        #((SYNC_CYCLES + TIMEOUT_CYCLES - 2) * PERIOD_NS);
+        report("blanking counts only once the references are valid",
+               reflate.changes == reflate_baseline && reflate_on === 1'b0,
+               $sformatf("output %b", reflate_on));
+
+        #((LATE_CYCLES + 2) * PERIOD_NS);
+        report("late references, on at the blanking timeout",
+               reflate.changes == reflate_baseline + 1 && reflate_on === 1'b1,
+               $sformatf("on %0.1f cycles after the references",
+                         (reflate.rise_ns - reflate_valid_ns) / PERIOD_NS));
+        reflate_done = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // References never valid
+    // ------------------------------------------------------------------------
+
+    real noref_release_ns;
+    int  noref_baseline;
+
+    initial begin
+        #(RESET_NS);
+        @(negedge noref_clk);
+        noref_rst_n      = 1'b1;
+        noref_release_ns = $realtime;
+        noref_baseline   = noref.changes;
+
+        #((REF_WAIT_CYCLES - 2) * PERIOD_NS);
+        report("blanking while the references stay invalid",
+               noref.changes == noref_baseline && noref_on === 1'b0,
+               $sformatf("output %b", noref_on));
+
+        #((LATE_CYCLES + 2) * PERIOD_NS);
+        report("missing references, on after the reference wait",
+               noref.changes == noref_baseline + 1 && noref_on === 1'b1,
+               $sformatf("on %0.1f cycles after release",
+                         (noref.rise_ns - noref_release_ns) / PERIOD_NS));
+        noref_done = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // One-clock FAULT pulse after the minimum blanking, dead tank
+    // ------------------------------------------------------------------------
+
+    // Only a held fault may end blanking early, so the pulse leaves it to
+    // run to the timeout.
+    real blip_release_ns;
+    int  blip_baseline;
+
+    initial begin
+        #(RESET_NS);
+        @(negedge blip_clk);
+        blip_rst_n      = 1'b1;
+        blip_release_ns = $realtime;
+        blip_baseline   = blip.changes;
+
+        #((BLANK_CYCLES + 10) * PERIOD_NS);
+        @(negedge blip_clk);
+        blip_fault = 1'b1;
+        @(negedge blip_clk);
+        blip_fault = 1'b0;
+
+        #((TIMEOUT_CYCLES - BLANK_CYCLES - 14) * PERIOD_NS);
+        report("one-clock fault pulse does not end blanking",
+               blip.changes == blip_baseline && blip_on === 1'b0,
+               $sformatf("output %b, %0d output edges", blip_on, blip.changes - blip_baseline));
+
+        #((LATE_CYCLES + 6) * PERIOD_NS);
+        report("on at the blanking timeout after the fault pulse",
+               blip.changes == blip_baseline + 1 && blip_on === 1'b1,
+               $sformatf("on %0.1f cycles after release",
+                         (blip.rise_ns - blip_release_ns) / PERIOD_NS));
+        blip_done = 1'b1;
     end
 
 endmodule

@@ -26,7 +26,7 @@ vloop 0 loop {-vout}
 rloop loop out 10
 
 * VB loaded as in the channel, other bias outputs left open
-xbias vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb   vb 0 20p
 rvb   vb 0 1meg
 xout  vdd vddo 0 out on ibout bunip_out

@@ -32,7 +32,7 @@ rtap    tapsrc  tap     100k
 * ============================================================================
 * VB and IBRECT come from bunip_bias. IOSC is tied to VB, so the bias block's
 * own tail sink draws the oscillator's DC load from the VB buffer.
-xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb     vb      0       20p
 xdut    vdd 0 lc vb tap rect repl ibrect bunip_rect
 xfilter 0 rect filt bunip_filter

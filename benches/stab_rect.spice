@@ -14,7 +14,7 @@ vsig  sig   vb   0.2
 rsig  sig   lc   1k
 clc   lc    0    5p
 
-xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
 xtaps   vdd 0 lev vb det tap bunip_taps
 xfilter 0 rect filt bunip_filter

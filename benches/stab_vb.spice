@@ -12,7 +12,7 @@ rref  vdd   iref 10meg
 vlev  levs  vb   0.3
 rlev  levs  lev  1k
 
-xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 xosc    vdd 0 lc fb vb det iosc ibosc bunip_osc
 xtank   lc fb vb 0 bench_tank
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect

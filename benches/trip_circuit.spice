@@ -24,7 +24,7 @@ clc   lc    0  5p
 * the path, with the oscillator's DC load on VB
 * IOSC is tied to VB, so the bias block's own 10 uA tail sink stands in for
 * the oscillator pair that normally draws it through the coil.
-xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
 xtaps   vdd 0 lev vb det tap bunip_taps
 xfilter 0 rect filt bunip_filter

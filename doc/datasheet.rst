@@ -19,9 +19,10 @@ mirrored loop current from 0.4 mA to 2 mA when a metal target damps the tank
 below two thirds of its undamped amplitude.
 
 The channel needs no external smoothing capacitor and no trim. Every bias is
-mirrored from one 10 uA reference current. An open or shorted coil turns the
-output on, the channel's safe state, and a tank that comes up late at
-power-up gives no false output (section 8).
+mirrored from one 10 uA reference current. An open coil, a coil shorted to
+either rail, a missing or lost level reference and a stopped logic clock
+turn the output on, the channel's safe state, and a reference or tank that
+comes up late at power-up gives no false output (section 8).
 
 2. Pins
 =======
@@ -47,10 +48,12 @@ below.
      - ground of the whole channel
    * - IREF
      - input
-     - 10 uA reference current sunk into the chip
+     - 10 uA reference current sunk into the chip, read valid above 7.4 uA
+       at worst (section 8)
    * - LEV
      - input
-     - level reference, 300 mV above VB
+     - level reference, 300 mV above VB, read valid above 213 mV at worst
+       (section 8); the tap divider loads it with about 1 Mohm to VB
    * - VB
      - output
      - tank cold end and rectifier reference, 0.93 to 1.02 V
@@ -62,7 +65,9 @@ below.
      - Colpitts tap between the two tank capacitors
    * - RST_N
      - input
-     - reset from the chip's power-on reset, active low
+     - reset from the chip's power-on reset, active low, through a 2 us
+       filter: a low pulse of at least 10 us resets, and one of 0.5 us or
+       less is ignored
    * - OUT
      - output
      - loop current sink, 0.4 mA off and 2 mA on, 0.5 to 1.5 V compliance
@@ -175,8 +180,9 @@ rectifier is in a bench its five leaves are extracted, and every other block
 is simulated from its schematic. Each plot's caption line names its bench,
 corners and netlists, and ``doc/plots.rst`` quotes the figures of that run.
 The plots were made before the rectifier's parent was drawn and before the
-coil guard, the bias changes and the oscillator's restart aid were added,
-and ``make plots`` has not been run again since.
+coil guard, the bias changes, the oscillator's restart aid and the fault
+watchers of section 8 were added, and ``make plots`` has not been run again
+since.
 
 The start-up and switching sequence at tt is shown below. The channel starts
 from rest, a Q 13 target steps in at 6 ms and the tank returns to Q 40 at
@@ -203,7 +209,8 @@ shown below.
 ========
 
 bunip_ctrl (``rtl/bunip_ctrl.sv``) is clocked by the on-chip RC oscillator,
-bunip_clk, and reset asynchronously by RST_N. Its registers are listed below.
+bunip_clk, and reset asynchronously by RST_N through the reset filter
+bunip_rstf. Its registers are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -218,79 +225,119 @@ bunip_clk, and reset asynchronously by RST_N. Its registers are listed below.
    * - fault_meta, fault_sync
      - 2
      - two-flop synchroniser of the coil guard's flag
+   * - ref_meta, ref_sync
+     - 2
+     - two-flop synchroniser of the reference monitor's REFOK
    * - hold_count, det_held
      - 3
-     - debounce of det or fault, a change must hold for 4 cycles
+     - debounce of det, FAULT or a missing reference, a change must hold
+       for 4 cycles
+   * - fault_count, fault_held
+     - 3
+     - debounce of FAULT alone, which may end blanking early
    * - blank_count, blank_done
      - 10
-     - blanking after reset, at least 128 and at most 384 clock cycles
+     - blanking, at least 128 and at most 384 cycles of valid references
+   * - wait_count
+     - 10
+     - cycles of blanking with a reference invalid, at most 1,024
    * - out_on
      - 1
      - output register, reset asynchronously to off
 
-After reset the output stays off for at least 128 clock cycles while the
-tank starts from rest. Blanking then ends at the first clock edge at which
-the debounced decision reads undamped, or a coil fault is flagged, and at the
-latest after 384 cycles. A tank that comes up late, as it does while IREF is
-still rising, therefore never gives an output pulse, and a tank that never
-starts (a heavy target at power-up) reads as damped when the timeout ends
-blanking, 9.68 ms after power-up in the damped bench at tt and 7.95 to
-11.60 ms over the three corners (sign-off run of section 4). After blanking,
-out_on follows the debounced decision, which is det or the coil guard's
-fault flag held for 4 cycles. The clock ran at 39.4 kHz at tt in the
-sign-off run of section 4 (schematic), and at 28.7 to 54.7 kHz over the
-corners and crossings of ``make crossings`` (``doc/crossings.rst``,
-schematic), so the timeout lies between 7.0 ms and 13.4 ms.
+After reset the output stays off while the references settle and the tank
+starts from rest. Blanking counts clock cycles only while REFOK is high, and
+restarts when it falls. Once the references have been valid for 128 cycles,
+blanking ends at the first clock edge at which the debounced decision reads
+undamped or a coil fault has held for 4 cycles, and at the latest after 384
+cycles. A tank that comes up late, as it does while IREF is still rising,
+therefore gives no output pulse, and a tank that never starts (a heavy
+target at power-up) reads as damped when the timeout ends blanking. If the
+references are invalid for 1,024 cycles in all, blanking ends and the output
+turns on, because a missing reference reads as a damped tank. After
+blanking, out_on follows the debounced decision, which is det, FAULT or a
+missing reference held for 4 cycles. The clock ran at 39.4 kHz at tt and at
+28.7 to 54.7 kHz over the corners and crossings of ``make crossings``
+(``doc/crossings.rst``, schematic), so the blanking timeout lies between
+7.0 ms and 13.4 ms after the references are valid and the reference wait
+between 18.7 and 35.7 ms after reset.
+
+The output register drives bunip_out through the clock monitor bunip_clkmon,
+which passes out_on while the clock runs and forces the on level once the
+clock has stopped (section 8).
 
 The logic has a self-checking testbench around the real-number model
 (blanking, target arrival and departure, det chatter, reset during
 operation, a dead oscillator, a tank held at rest past the minimum
-blanking, a coil fault from power-up and its clearing, at 28.7, 40 and
-54.7 kHz) and a reset test in Icarus that counts unknown values of out_on on
-a 1 ns grid, both run by the ``logic`` bench. The kit's stock OpenROAD flow
-places and routes it on sky130hd with a 10 us clock constraint, a 5% derate
-and slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
+blanking, a coil fault from power-up and its clearing, a one-clock FAULT
+pulse after the minimum blanking, references valid late, never valid, and
+lost and restored with and without a target, at 28.7, 40 and 54.7 kHz) and a
+reset test in Icarus that counts unknown values of out_on on a 1 ns grid,
+both run by the ``logic`` bench. The kit's stock OpenROAD flow places and
+routes it on sky130hd with a 10 us clock constraint, a 5% derate and slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
 (``flow/``). The figures of both are rows of section 4.
 
 8. Fault behaviour
 ==================
 
-A broken or shorted coil must not read as "no target". The coil guard,
-bunip_guard, takes LC's average through 24 Mohm and 8.7 pF and compares it
-with a copy of the VB reference 65 mV below VB. In normal operation LC's
-average equals VB, because the coil is a DC short from LC to VB. With the
-coil open the oscillator pulls LC to about 65 mV, and with LC shorted to
-ground LC is at 0 V, so in both cases the guard asserts FAULT. The
-controller reads FAULT as a damped tank, ends blanking at the 128th clock
-edge, and turns the output on (2 mA), which a two-wire receiver sees as
-"target present". The safe state is the on level because a switch that
-reads a failed sensor as a target stops the machine it guards, while one
-that reads it as clear does not. The output returns to its off level once
-the fault clears and the tank runs undamped.
+Every power-up and field fault must leave the output in a defined state. The
+channel's safe state is its on level (2 mA), which a two-wire receiver reads
+as "target present", because a switch that reads a failed sensor as a target
+stops the machine it guards, while one that reads it as clear does not. A
+damped tank gives the same level, so the controller treats every fault as
+one. Four watchers feed it, and the table below lists their thresholds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Watcher
+     - Flags
+     - Threshold
+   * - bunip_guard
+     - LC's average (26 Mohm and 7 pF) below or above the guard's own copy
+       of the VB reference, with about 10 mV of hysteresis
+     - FAULT_LOW_TBD
+   * - bunip_refmon
+     - IREF below its threshold, or LEV less than its threshold above VB,
+       each with hysteresis
+     - REFMON_TBD
+   * - bunip_clkmon
+     - the logic clock held low or high, from two timer ramps reset by the
+       clock's own levels
+     - CLKMON_TBD
+   * - bunip_rstf
+     - nothing; it filters RST_N with 2 us and a Schmitt trigger
+     - low pulses of 0.5 us or less ignored, 10 us or more reset
+
+FAULT and a missing reference pass the controller's synchroniser and
+debounce like det, so they reach the output in 6 to 7 clock cycles. The
+clock monitor acts after the controller's register, so it needs no clock.
+The coil guard and the reference monitor draw their bias from IREF, and the
+guard's lower threshold holds down to the reference monitor's IREF
+threshold. While IREF reads invalid the controller ignores FAULT.
+
+The faults that the sign-off benches apply, and what follows at each corner,
+are listed below.
+
+FAULT_TABLE_TBD
+
+With IREF missing, neither loop level can be made, because both are
+mirrored from it, and the loop current falls under 0.1 mA, which a
+receiving input reads as a broken wire. The clock stops with it, and so
+does the clock monitor, which takes its ramp current from IREF too.
 
 With LC shorted to ground the coil holds VB at ground too. The block biases
 are cascoded from the VB buffer's own reference rather than from VB, so the
 clock, the comparator, the guard and the output stage keep running, and the
-VB buffer's source current is limited to about 50 uA, so the channel draws
-91 to 103 uA from VDD in that state over the three corners (coil_short
-bench, sign-off run of section 4). A short from LC to VDD is not detected.
-
-Blanking after reset lasts at least 128 and at most 384 clock cycles. It ends
-at the first clock edge at which the debounced decision reads undamped or a
-coil fault is flagged. IREF that rises slowly, such as the 6 ms ramp of the
-iref_ramp bench, therefore gives no output pulse. For the tank to read
-undamped before the timeout (7.0 ms at the fastest clock), IREF must by then
-have reached about 80% of its final value, the release ratio (an estimate
-from that ratio, not a run). A tank that never starts under
-a heavy target reads as damped when the timeout ends blanking.
+VB buffer's source current is limited to about 50 uA. With LC shorted to VDD
+the coil pulls VB up to VDD, which the guard's upper threshold flags.
 
 A heavy target (Q about 1) can stop the oscillation. While the output reads a
 target, the oscillator's preamplifier runs at about four times its normal
 gain, with an offset servo, so the tank keeps oscillating at a few
 millivolts and restarts from there when the target leaves.
-
-The figures of the four cases are rows of section 4: coil_open_safe,
-coil_short_safe, iref_ramp_pulse_free and recovery_latency.
 
 9. Layout
 =========
@@ -338,8 +385,8 @@ TAP and the followers' nodes. The drawn rectifier is shown below.
 
 .. image:: bunip_rect.png
 
-The filter, taps, comparator, coil guard, oscillator, clock, bias and output
-stage are not drawn.
+The filter, taps, comparator, coil guard, reference monitor, clock monitor,
+reset filter, oscillator, clock, bias and output stage are not drawn.
 
 10. Model
 =========
@@ -381,6 +428,4 @@ The following are estimated rather than simulated:
 
 The gates bench, the model's parameters and the logic's flow ran at tt or at
 their own corners as section 4 states. The model's oscillator does not hold
-the restart aid. The channel has no reference monitor yet, so a missing
-level reference leaves the switch blind to any target, and a short from LC
-to VDD is not detected.
+the restart aid, and the model holds REFOK high.

@@ -300,7 +300,8 @@ from the plan with its reason. None has had a review of its own yet.
        reset over the clock's range.
      - iref_ramp and damped benches at every corner; logic bench
    * - bunip_guard (new) compares LC's average with a copy of the VB
-       reference 65 mV below VB and flags a coil fault.
+       reference 65 mV below VB and flags a coil fault. Its comparators were
+       rebuilt later (row on the guard's upper threshold below).
      - An open coil read as no target and a shorted coil stopped the channel
        (E9, doc/notes/43-coil-short-bias.rst and
        44-coil-open-no-target.rst). The guard loads the tank with 24 Mohm.
@@ -336,6 +337,37 @@ from the plan with its reason. None has had a review of its own yet.
        (doc/notes/39-layout-parent-loop-cut.rst).
      - signoff/bunip_rect.toml (DRC, LVS, rect_dc_error_extracted,
        coupling_on1_sum, parent_sum_via)
+   * - bunip_refmon (new) reads IREF valid above about 7 uA and LEV valid
+       above about 200 mV over VB, each with hysteresis, and drives REFOK
+       into the controller. Blanking counts only while REFOK is high, and
+       1,024 clock cycles of invalid references end it as a fault.
+     - The blanking timeout ran out during a 20 ms IREF rise, and a missing
+       LEV left the channel blind (F1, E7,
+       doc/notes/56-blanking-reference-wait.rst).
+     - refmon, iref_ramp, lev_absent and lev_loss benches at every corner;
+       logic bench
+   * - bunip_clkmon (new) sits between the controller's output register and
+       bunip_out and forces the on level once the clock has stopped low or
+       high for about 180 us. bunip_rstf (new) filters RST_N with 2 us and
+       a Schmitt trigger.
+     - A stopped clock froze the output, and a 5 ns reset glitch dropped a
+       held output for 3.2 ms (E7).
+     - clkmon and control benches at every corner; the planted fault
+       clkmon_stop_unwired
+   * - bunip_guard has an upper threshold, hysteresis and a lower threshold
+       that holds while IREF is low.
+     - LC shorted to VDD went unflagged, and the threshold collapsed with
+       IREF (F2, F3, doc/notes/55-guard-threshold-iref.rst).
+     - guard bench at every corner and with 30 mismatch samples;
+       coil_short bench (shorts while running)
+   * - The rows of the project's own that judge fail-safe behaviour, and the
+       gates bench, are in a second configuration, signoff/bunip_safe.toml,
+       with the specification's three corners. CI runs it, the tests and the
+       other configurations side by side.
+     - signoff starts its runs in row order, and the locked rows come first,
+       so the long project benches started last (F8,
+       doc/notes/57-monitor-run-time.rst).
+     - make check (scripts/check.sh)
 
 5. Review of the signed-off channel
 ===================================
@@ -421,3 +453,79 @@ the output on with FAULT high at every corner, the shorted coil drew 91 to
 most 0.406 mA). The coupling bench read 0 aF of drawn ON1 to SUM coupling,
 so its shift was 0.000%, against +0.426% at 100 mV for 5 fF planted. The
 fresh-clone test of E1 passed in the same run.
+
+6. Review of the drawn rectifier and the fail-safe blocks
+=========================================================
+
+The review of the landing that drew the rectifier whole and added the coil
+guard, the restart aid and the blanking timeout found the power-up and field
+faults below still ending in a false or undefined output, and a sign-off run
+of 53 minutes. The findings that this landing covers are listed with the
+runs that now cover them. F4 to F7 are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - IREF rising over 20 ms at Q 40 (tt): the 384-cycle timeout ended
+       blanking with the tank at about 165 mV, and the output was on from
+       10.92 to 17.02 ms.
+     - serious
+     - bunip_refmon reads IREF and LEV valid, each with hysteresis, and the
+       controller counts blanking and its timeout only while both are
+       valid. References invalid for 1,024 cycles end blanking as a fault
+       (doc/notes/56-blanking-reference-wait.rst).
+     - iref_ramp_pulse_free at iref_rise 20 ms and 1 ms, every corner;
+       refmon rows; the logic bench's late and missing reference checks
+   * - F2
+     - LC shorted to VDD while running was never flagged. The output read
+       on only through the debounce at tt and ss_cold and through two
+       rail-pinned nodes at ff_hot.
+     - serious
+     - bunip_guard has an upper comparator against its own copy of the VB
+       reference, 130 mV above it at 10 uA
+       (doc/notes/55-guard-threshold-iref.rst).
+     - coil_vdd_running_safe and coil_vss_running_safe at every corner;
+       guard_margin
+   * - F3
+     - The guard's threshold was IREF times a resistor difference (13 mV at
+       1 uA, 3 of 30 samples left FAULT set with LC at VB), it had no
+       hysteresis, and one clock of raw FAULT after 128 cycles ended
+       blanking.
+     - moderate
+     - A ratioed lower pair in weak inversion whose threshold does not scale
+       with IREF, about 10 mV of hysteresis on both comparators, FAULT
+       ignored while IREF reads invalid, and blanking ended only by a FAULT
+       held for 4 cycles.
+     - guard_margin at every corner and guard_margin_mismatch (30 samples at
+       tt) at IREF 10 and 5 uA; the logic bench's one-clock FAULT pulse
+       check
+   * - F8
+     - CI took 53 minutes on 8 cores: the tests ran before sign-off, the
+       configurations one after the other, the damped bench waited for the
+       384-cycle timeout, and the long benches started last.
+     - moderate
+     - make check runs the tests and every configuration side by side with
+       the cores split between them; the rows of the project's own that need
+       long benches are in signoff/bunip_safe.toml, longest first; the
+       damped bench is split into damped_rest and damped_step; the stand-ins
+       of the controller keep ngspice's default trtol
+       (doc/notes/57-monitor-run-time.rst).
+     - the closing .ci/run (README, section 3)
+   * - E7
+     - With the logic clock stopped a target never turned the output on; a
+       5 ns reset glitch dropped a held output for 3.2 ms; a missing LEV
+       left the channel blind.
+     - serious
+     - bunip_clkmon forces the on level after the controller's register
+       once the clock has stopped low or high; bunip_rstf filters RST_N;
+       bunip_refmon flags a missing or lost LEV.
+     - clkmon rows and the planted fault clkmon_stop_unwired; clock_loss_safe,
+       reset_glitch_held and reset_pulse (control bench); lev_absent and
+       lev_loss rows, every corner

@@ -9,6 +9,7 @@ module bunip_model #(
 ) (
     input  logic rst_n,
     input  logic fault,
+    input  logic ref_ok,
     input  real  rp_ohm,
     input  real  amp_force_v,
     input  real  v_lev,
@@ -136,6 +137,7 @@ module bunip_model #(
         .rst_n  (rst_n),
         .det    (det),
         .fault  (fault),
+        .ref_ok (ref_ok),
         .out_on (out_on)
     );
 

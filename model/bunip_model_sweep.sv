@@ -14,7 +14,7 @@ module bunip_model_sweep;
     // Model and its inputs
     // ------------------------------------------------------------------------
 
-    logic rst_n, fault;
+    logic rst_n, fault, ref_ok;
     real  rp_ohm, amp_force_v, v_lev;
     real  i_osc_a, g_osc, rp_chip_ohm, c_tank_f, f_tank_hz;
     real  e_rect_100, e_rect_200, e_rect_300, e_rect_400;
@@ -138,9 +138,10 @@ module bunip_model_sweep;
         read_parameters(parameter_path);
         read_drive(drive_path);
 
-        // reset released after the first microsecond, coil sound
-        rst_n = 1'b0;
-        fault = 1'b0;
+        // reset released after the first microsecond, coil and references sound
+        rst_n  = 1'b0;
+        fault  = 1'b0;
+        ref_ok = 1'b1;
         apply_drive(0.0);
         #1000 rst_n = 1'b1;
 

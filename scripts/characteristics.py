@@ -26,6 +26,11 @@ SOURCES = {
     "logic": "model and RTL (Icarus)",
     "flow":  "routed logic (OpenROAD)",
     "gates": "rect extracted, logic as extracted kit cells",
+    "refmon": "schematic",
+    "guard": "schematic",
+    "clkmon": "schematic",
+    "control": "schematic, logic as RTL (d_cosim)",
+    "lev_absent": "schematic, logic as RTL (d_cosim)",
 }
 DEFAULT_SOURCE = "rect extracted"
 

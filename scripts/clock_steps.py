@@ -56,7 +56,10 @@ def main(argv=None):
     parser.add_argument("direct", type=Path)
     parser.add_argument("bridged", type=Path)
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--start", type=float, default=160e-6, help="first edge after reset release, s")
+    # The counter holds for the two edges in which REF_OK passes its
+    # synchroniser after the reset release at 152 us.
+    parser.add_argument("--start", type=float, default=220e-6,
+                        help="first edge after reset release and the reference synchroniser, s")
     args = parser.parse_args(argv)
 
     wrong = {}

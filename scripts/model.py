@@ -448,7 +448,7 @@ vdet    dets    0       pwl(0 0 800u 0 800.001u {vdd})
 rdet    dets    det     2k
 cdet    det     0       40f
 
-xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb     vb      0       20p
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
 xtaps   vdd 0 lev vb det tap bunip_taps
@@ -473,7 +473,7 @@ print tend {names}
 """
 
 COMP_DECK = SUPPLIES + """\
-xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb     vb      0       20p
 
 * replica stand-in at the trip tap, filter stand-in ramping down through it
@@ -520,7 +520,7 @@ OSC_DECK = SUPPLIES + """\
 vtap    taps    vb      127m
 rtap    taps    tap     100k
 
-xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 xosc    vdd 0 lc fb vb 0 iosc ibosc bunip_osc
 xtank   lc fb vb 0 bench_tank
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
@@ -557,7 +557,7 @@ rtap    taps    tap     100k
 vlc     lcs     vb      dc 50m ac 1
 rlc     lcs     lc      1k
 
-xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 xosc    vdd 0 lc fb vb 0 iosc ibosc bunip_osc
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
 xfilter 0 rect filt bunip_filter
@@ -578,7 +578,7 @@ print conductance
 
 # I_OSC from the bias block alone, its tail held where the oscillator holds it
 IOSC_DECK = SUPPLIES + """\
-xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb     vb      0       20p
 rvb     vb      0       1meg
 viosc   iosc    0       {tail}

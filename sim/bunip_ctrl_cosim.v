@@ -5,7 +5,7 @@
 // ngspice's Verilator shim reorders scalar ports, so the co-simulated
 // controller takes one input vector and drives one output vector.
 module bunip_ctrl_cosim (
-    input  logic [3:0] inputs,
+    input  logic [4:0] inputs,
     output logic [0:0] outputs
 );
 
@@ -14,6 +14,7 @@ module bunip_ctrl_cosim (
         .rst_n  (inputs[1]),
         .det    (inputs[2]),
         .fault  (inputs[3]),
+        .ref_ok (inputs[4]),
         .out_on (outputs[0])
     );
 

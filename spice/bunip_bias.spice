@@ -2,7 +2,7 @@
 * bunip_bias.spice         bias mirrors, VB reference and VB buffer
 * ============================================================================
 
-.subckt bunip_bias VDD VSS IREF VB IOSC IBOSC IBRECT IBCOMP IBCLK IBOUT IBGUARD
+.subckt bunip_bias VDD VSS IREF VB IOSC IBOSC IBRECT IBCOMP IBCLK IBOUT IBGUARD IBREF IBCMON
 
 * ----------------------------------------------------------------------------
 * Mirrors
@@ -66,6 +66,8 @@ xbout18   bout_c     IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8  
 xbout19   bout_c     IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbout20   bout_c     IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbguard1  bguard_c   IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbref1    bref_c     IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbcmon1   bcmon_c    IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bias cascodes
 * The consumer diodes hold these ports 0.5 to 0.9 V above the reference drain,
@@ -78,6 +80,8 @@ xcbcomp   IBCOMP     vref       bcomp_c   VSS  sky130_fd_pr__nfet_01v8     w=4  
 xcbclk    IBCLK      vref       bclk_c    VSS  sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcbout    IBOUT      vref       bout_c    VSS  sky130_fd_pr__nfet_01v8     w=80  l=1   ad=23.2 as=23.2 pd=160.58 ps=160.58
 xcbguard  IBGUARD    vref       bguard_c  VSS  sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcbref    IBREF      vref       bref_c    VSS  sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcbcmon   IBCMON     vref       bcmon_c   VSS  sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * internal sinks
 xsinkp1   pref       IREF       VSS       VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -27,7 +27,7 @@ vtap    tapsrc  vb      127m
 rtap    tapsrc  tap     100k
 
 * bias, rectifier and its loads, as in the rect bench
-xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb     vb      0       20p
 xdut    vdd 0 lc vb tap rect repl ibrect bunip_rect
 xfilter 0 rect filt bunip_filter

@@ -13,7 +13,7 @@ iref  vdd   iref pwl(0 0 100u 10u)
 rref  vdd   iref 10meg
 
 * bias and clock
-xbias vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard bunip_bias
+xbias vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb   vb    0    20p
 xclk  vdd 0 clk ibclk bunip_clk
 

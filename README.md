@@ -11,32 +11,47 @@ are ratios to the reference. A hysteretic comparator and a small synthesised
 controller, clocked by an on-chip RC oscillator, switch a mirrored loop
 current from 0.4 mA to 2 mA when a metal target damps the tank.
 
-A coil guard flags an open or shorted coil, which the controller reads as a
-damped tank, so the output goes to its on level, and blanking after reset
-lasts until the tank has been seen undamped, so a tank that comes up late
-gives no false output. While the output reads a target, the oscillator runs
-at a higher preamplifier gain, so a tank stopped by a heavy target restarts
-within the specification's 40 cycles.
+Every power-up and field fault drives the output to one safe state, its on
+level, which a damped tank also gives. A coil guard flags an open coil and
+LC shorted to either rail. A reference monitor holds blanking until IREF and
+LEV are valid and flags either one lost later, and references that never
+come end blanking as a fault. A clock monitor after the controller's
+register forces the on level when the logic clock stops, and a filter on
+RST_N ignores glitches shorter than 0.5 us. Blanking after reset lasts until
+the tank has been seen undamped, so a tank that comes up late gives no
+false output. While the output reads a target, the oscillator runs at a
+higher preamplifier gain, so a tank stopped by a heavy target restarts
+within the specification's 40 cycles. With IREF missing neither loop level
+can be made, and the loop current falls under 0.1 mA, which a receiving
+input reads as a broken wire.
 
 ## 1. Block diagram
 
 ```
             bench tank (L, C1, C2, Rp, target)
-LC ----+-------------------+                         LEV (VB + 300 mV)
-FB --+ |                   |                           |
-     | |              +----v-----+    +--------+   +---v----+ tap select
-   +-v-v----+  VB     | bunip_   |    | bunip_ |   | bunip_ |<---------+
-   | bunip_ |<--------+ rect     +--->+ filter +-->+ comp   +--> det   |
-   | osc    |         | main and |    | 2 kHz  |   |        |----------+
-   +--+-----+         | replica  +<---+--------+   +--------+   |
-      |               +----^-----+  threshold from taps         v
-      |                    |          +-----------+ clk  +-----------+
-      |                    |          | bunip_clk +----->| bunip_ctrl|--> out_on
-   +--+-----+              |          +-----------+      +-----------+      |
-   | bunip_ +--------------+---------(IREF, 10 uA)                          v
-   | bias   |  bias currents, I_OSC, VB buffer                +----------+
-   +--------+                                                 | bunip_out|--> OUT
-                                                              +----------+
+LC ----+-------------------+-------------------+       LEV (VB + 300 mV)
+FB --+ |                   |                   |         |
+     | |              +----v-----+  +--------+ |     +---v----+ tap select
+   +-v-v----+  VB     | bunip_   |  | bunip_ | |     | bunip_ |<---------+
+   | bunip_ |<--------+ rect     +->+ filter +-|---->+ comp   +--> det   |
+   | osc    |         | main and |  | 2 kHz  | |     | (taps) |----------+
+   +--+-----+         | replica  +<-+--------+ |     +--------+   |
+      |               +----------+             |                  |
+      |                               +--------v----+             |
+      |                               | bunip_guard +-- FAULT --+ |
+      |                               +-------------+           | |
+   +--+-----+  LEV, VB                +-------------+           v v
+   | bunip_ +------------------------>+ bunip_refmon+-- REFOK ->+-----------+
+   | bias   |  IREF (10 uA),          +-------------+           | bunip_ctrl|
+   +--------+  bias currents          +-------------+  CLK      |           |
+                                      | bunip_clk   +--+------->+           |
+                                      +-------------+  |        +-----------+
+                                                       |          ^       |
+                  RST_N --> bunip_rstf -- RST_NF ------|----------+       | OUT_REG
+                                                       |                  v
+                                                       |          +--------------+ OUT_ON +-----------+
+                                                       +--------->+ bunip_clkmon +------->+ bunip_out +--> OUT
+                                                                  +--------------+        +-----------+
 ```
 
 Each block is one SPICE subcircuit in `spice/`, and `spice/bunip.spice` only
@@ -250,10 +265,23 @@ with
 
     make check
 
-This builds the logic netlist and the rectifier's GDS, runs the unit tests of
-the project's own scripts (one of which runs `make channel` and `make logic` in
-a fresh clone of the committed tree), runs `signoff run` on each configuration
-and prints `signoff/pending`. It is the command that CI (`.ci/run`) runs.
+This builds the logic netlist and the rectifier's GDS, then runs the unit
+tests of the project's own scripts (one of which runs `make channel` and
+`make logic` in a fresh clone of the committed tree) and `signoff run` on each
+configuration side by side (`scripts/check.sh`), and prints their logs and
+`signoff/pending` once all have ended. The cores are split between the
+configurations: four for `signoff/bunip.toml`, three for
+`signoff/bunip_safe.toml` and one for `signoff/bunip_rect.toml`, set by
+`CHECK_JOBS_BUNIP` and `CHECK_JOBS_SAFE`. The logs stay in `build/check/`. It
+is the command that CI (`.ci/run`) runs.
+
+The three configurations are listed below.
+
+| configuration | judges |
+|---------------|--------|
+| `signoff/bunip.toml` | every row of the specification, the model, the logic and its flow, and the trip and release ratios at every corner |
+| `signoff/bunip_safe.toml` | fail-safe behaviour: heavy targets, power-up, coil faults, missing and lost references, clock loss and reset glitches, the watchers' thresholds, and the controller as kit transistors |
+| `signoff/bunip_rect.toml` | DRC, LVS and extraction of the drawn rectifier, its DC error and its drawn coupling |
 
 The records that are too long for CI are make targets. Each runs one
 simulation at a time unless `RECORD_JOBS=N` is given, and the files that it
