@@ -414,7 +414,7 @@ the gates bench, where the clock passes an adc and a dac bridge with a 1 ns
 edge. ngspice crosses each edge of the self-timed clock in one time step, and
 the kit's flops then settle either way. The smallest case (``make
 clock-steps``, the gate netlist clocked by bunip_clk for 0.6 ms at tt) left
-13 of 16 counter steps wrong without the bridge and none of 17 with it, in a
+14 of 14 counter steps wrong without the bridge and none of 14 with it, in a
 run on the present controller's netlist. The longer whole-channel benches run the
 controller's RTL through d_cosim. The row stands in ``signoff/pending`` with
 this reason.

@@ -172,8 +172,10 @@ is in place.
        case (doc/notes/38-clock-step-control.rst).
      - gates bench at tt (gates_step_on since the controller takes the coil
        fault); ``make clock-steps``: 15 of 17 counter steps wrong with the
-       direct clock, 0 of 17 through the bridge (tt, kit cell SPICE), and
-       13 of 16 and 0 of 17 again on the present controller's netlist
+       direct clock, 0 of 17 through the bridge (tt, kit cell SPICE), 13 of
+       16 and 0 of 17 on the controller that took the coil fault, and 14 of
+       14 and 0 of 14 on the present one, the bridged case now at ngspice's
+       default trtol
    * - C6
      - The d_cosim stand-in drives bunip_out from an ideal bridge and loads
        CLK and DET with nothing.
