@@ -16,8 +16,8 @@ mkdir -p "$out"
 # cores of each configuration
 jobs_of() {
     case $1 in
-        bunip)      echo "${CHECK_JOBS_BUNIP:-4}" ;;
-        bunip_safe) echo "${CHECK_JOBS_SAFE:-3}" ;;
+        bunip)      echo "${CHECK_JOBS_BUNIP:-3}" ;;
+        bunip_safe) echo "${CHECK_JOBS_SAFE:-4}" ;;
         *)          echo 1 ;;
     esac
 }

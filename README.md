@@ -270,7 +270,7 @@ tests of the project's own scripts (one of which runs `make channel` and
 `make logic` in a fresh clone of the committed tree) and `signoff run` on each
 configuration side by side (`scripts/check.sh`), and prints their logs and
 `signoff/pending` once all have ended. The cores are split between the
-configurations: four for `signoff/bunip.toml`, three for
+configurations: three for `signoff/bunip.toml`, four for
 `signoff/bunip_safe.toml` and one for `signoff/bunip_rect.toml`, set by
 `CHECK_JOBS_BUNIP` and `CHECK_JOBS_SAFE`. The logs stay in `build/check/`. It
 is the command that CI (`.ci/run`) runs.
