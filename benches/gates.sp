@@ -8,9 +8,13 @@ bunip gates: heavy target after blanking, controller as kit transistors
 .include ctrl_gates.spice
 .include fixture.spice
 .param vdd=1.8
-* The whole channel runs at reltol 1e-3 and a 1 us maximum step, as in the
-* damped_step bench, because the bench reads levels and edges.
-.options reltol=1e-3 rshunt=1e12 klu
+* The bench keeps the reltol of 1e-4 that the sign-off header sets, where
+* the other fault benches take 1e-3, and a 1 us maximum step. At 1e-3 the
+* kit flop that holds ref_meta changed state in one time step while its
+* input and RST_N were steady, at 1.16 and 1.21 ms of one run at tt, so
+* blanking restarted and never ended; Gear's method and the Sparse solver did
+* not cure it (doc/notes/58-gates-flop-flip.rst).
+.options rshunt=1e12 klu
 
 * supplies and references
 vdd   vdd   0  pwl(0 0 100u {vdd})
@@ -24,11 +28,12 @@ rrst  rsts  rst_n 1k
 
 * coil, Q 3 target after blanking, and loop
 * Blanking ends once the references have been valid for 128 clock edges and
-* the tank reads undamped, 3.89 ms at tt in one run, so the target steps in
-* at 4.5 ms. A start at Q 3 would hold blanking to its 384-cycle timeout, a
+* the tank reads undamped, 3.31 ms at tt in the run that took this bench to
+* reltol 1e-4 (REFOK high from 66 us, reset released at 203 us), so the
+* target steps in at 3.8 ms. A start at Q 3 would hold blanking to its 384-cycle timeout, a
 * run that the gate netlist cannot afford.
 xtank lc fb vb qstep bench_tank rq=4.09k
-vq    qstep 0  pwl(0 0 4.5m 0 4.503m 1)
+vq    qstep 0  pwl(0 0 3.8m 0 3.803m 1)
 vloop 0 loop -1.0
 rloop loop out 10
 
@@ -37,7 +42,7 @@ xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 .control
 set num_threads=1
 save i(vloop) v(xdut.xctrl.xgates.blank_done) i(v.xdut.xctrl.vsense)
-tran 0.1u 5.5m 0 1u uic
+tran 0.1u 4.6m 0 1u uic
 
 * off through blanking, blanking ended before the step, on after it
 * A failed measure leaves its sentinel.
@@ -46,10 +51,10 @@ let i_before = 1
 let i_step = 0
 let i_ctrl = 0
 meas tran t_blank when v(xdut.xctrl.xgates.blank_done)=0.9 rise=1
-meas tran i_before max i(vloop) from=0.3m to=4.5m
-meas tran i_step avg i(vloop) from=5.2m to=5.45m
-meas tran i_ctrl avg i(v.xdut.xctrl.vsense) from=5.2m to=5.45m
-let step_on = (t_blank lt 4.5m) and (i_before lt 1.2m) and (i_step gt 1.2m)
+meas tran i_before max i(vloop) from=0.3m to=3.8m
+meas tran i_step avg i(vloop) from=4.35m to=4.55m
+meas tran i_ctrl avg i(v.xdut.xctrl.vsense) from=4.35m to=4.55m
+let step_on = (t_blank lt 3.8m) and (i_before lt 1.2m) and (i_step gt 1.2m)
 let ctrl_idd_ua = 1e6 * i_ctrl
 print t_blank step_on ctrl_idd_ua
 .endc

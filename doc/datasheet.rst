@@ -298,15 +298,24 @@ one. Four watchers feed it, and the table below lists their thresholds.
    * - bunip_guard
      - LC's average (26 Mohm and 7 pF) below or above the guard's own copy
        of the VB reference, with about 10 mV of hysteresis
-     - FAULT_LOW_TBD
+     - at IREF 10 uA, set 73.5 mV below VB and cleared 62.1 mV below
+       (ss_cold 60.7 and 50.6, ff_hot 90.0 and 76.6 mV), set 122.7 mV above
+       and cleared 112.5 mV above (ss_cold 132.2 and 123.1, ff_hot 111.7
+       and 100.0 mV); at IREF 5 uA the upper threshold falls to 57.6 mV
+       (51.5 to 62.8 mV)
    * - bunip_refmon
      - IREF below its threshold, or LEV less than its threshold above VB,
        each with hysteresis
-     - REFMON_TBD
+     - IREF valid above 6.98 uA and invalid below 6.22 uA (ss_cold 7.44
+       and 6.62, ff_hot 6.67 and 5.95 uA); LEV valid 203.1 mV above VB and
+       invalid below 181.2 mV (ss_cold 213.0 and 190.6, ff_hot 189.7 and
+       169.2 mV); LEV stepped to VB flagged in 0.15 to 0.17 us
    * - bunip_clkmon
      - the logic clock held low or high, from two timer ramps reset by the
        clock's own levels
-     - CLKMON_TBD
+     - the on level forced 178.0 us after the last clock edge, low or high
+       (ss_cold 224.5, ff_hot 137.5 us), and released 0.32 to 0.35 us
+       after the clock's first edge
    * - bunip_rstf
      - nothing; it filters RST_N with 2 us and a Schmitt trigger
      - low pulses of 0.5 us or less ignored, 10 us or more reset
@@ -321,7 +330,133 @@ threshold. While IREF reads invalid the controller ignores FAULT.
 The faults that the sign-off benches apply, and what follows at each corner,
 are listed below.
 
-FAULT_TABLE_TBD
+.. list-table::
+   :header-rows: 1
+   :widths: 26 28 16 10 10 10
+
+   * - Fault (bench)
+     - Output
+     - Receiver reads
+     - tt
+     - ss_cold
+     - ff_hot
+   * - IREF rising from 0 to 10 uA over 20 ms, Q 40 (iref_ramp)
+     - off, no pulse (largest loop current, mA); REFOK high at IREF (uA)
+     - no target
+     - 0.404; 6.79
+     - 0.403; 7.34
+     - 0.406; 6.52
+   * - the same over 1 ms (iref_ramp)
+     - off, no pulse (largest loop current, mA)
+     - no target
+     - 0.405
+     - 0.403
+     - 0.407
+   * - LEV absent from power-up (lev_absent)
+     - off through the reference wait, then on (ms after power-up)
+     - target present
+     - 24.6
+     - 30.1
+     - 19.8
+   * - LEV lost while running, no target (lev_loss)
+     - on (us after the loss), off again when LEV returns
+     - target present
+     - 135.5
+     - 171.2
+     - 114.1
+   * - LEV lost while running, target present (lev_loss)
+     - stays on
+     - target present
+     - on
+     - on
+     - on
+   * - coil open from power-up (coil_open)
+     - on after the minimum blanking; LC's level (mV)
+     - target present
+     - 64.1
+     - 36.7
+     - 99.0
+   * - LC shorted to ground from power-up (coil_short)
+     - on after the minimum blanking; VDD current (uA)
+     - target present
+     - 102.4
+     - 94.9
+     - 107.5
+   * - LC shorted to ground while running (coil_short)
+     - on (us after the short)
+     - target present
+     - 139.7
+     - 175.7
+     - 135.8
+   * - LC shorted to VDD while running (coil_short)
+     - on (us after the short)
+     - target present
+     - 159.8
+     - 206.7
+     - 110.2
+   * - logic clock stopped low, no target (control)
+     - on (us after the last edge)
+     - target present
+     - 170.2
+     - 224.4
+     - 137.4
+   * - logic clock stopped high, no target (control)
+     - on (us after the last edge)
+     - target present
+     - 174.7
+     - 224.5
+     - 137.5
+   * - logic clock stopped, target present (control)
+     - stays on
+     - target present
+     - on
+     - on
+     - on
+   * - RST_N low for 5 ns, 50 ns and 0.5 us while on (control)
+     - stays on
+     - target present
+     - on
+     - on
+     - on
+   * - RST_N low for 10 us (control)
+     - off, blanking restarts
+     - no target until blanking ends
+     - reset
+     - reset
+     - reset
+   * - IREF lost while running (control)
+     - loop current (uA), read as a broken wire
+     - broken wire (under 0.1 mA)
+     - 5.7
+     - 4.5
+     - 7.0
+   * - tank at Q 3 from power-up (damped_rest)
+     - on at the blanking timeout (ms after power-up)
+     - target present
+     - 8.87
+     - 11.50
+     - 7.40
+   * - step from Q 40 to Q 3 after blanking (damped_step)
+     - on (tank cycles after the step)
+     - target present
+     - 5.5
+     - 6.4
+     - 5.0
+   * - Q 1 target for 1.5 ms, then Q 40 (recovery)
+     - on; tank amplitude held (mV); off (tank cycles after the target
+       leaves)
+     - target present, then no target
+     - 6.0; 25.7
+     - 6.6; 26.9
+     - 3.7; 25.4
+
+All figures come from the benches of ``signoff/bunip_safe.toml`` in the
+sign-off run of section 4, with the rectifier extracted and every other
+block from its schematic; the controller runs as its RTL through d_cosim.
+The watchers' thresholds in the table above come from their own benches
+(guard, refmon, clkmon) in the same run, each block from its schematic. In
+30 mismatch samples at tt the guard's least margin from VB was 61.9 mV at
+IREF 10 uA and 42.6 mV at 5 uA (row guard_margin_mismatch, at least 20 mV).
 
 With IREF missing, neither loop level can be made, because both are
 mirrored from it, and the loop current falls under 0.1 mA, which a
@@ -417,7 +552,10 @@ clock-steps``, the gate netlist clocked by bunip_clk for 0.6 ms at tt) left
 14 of 14 counter steps wrong without the bridge and none of 14 with it, in a
 run on the present controller's netlist. The longer whole-channel benches run the
 controller's RTL through d_cosim. The row stands in ``signoff/pending`` with
-this reason.
+this reason. At reltol 1e-3 the gates bench also saw one of the kit's
+flops change state in a single time step while its clock was low
+(``doc/notes/58-gates-flop-flip.rst``), so that bench runs at reltol 1e-4;
+the other whole-channel benches run at 1e-3 and hold no kit flops.
 
 The following are estimated rather than simulated:
 

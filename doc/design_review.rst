@@ -531,3 +531,22 @@ runs that now cover them. F4 to F7 are not covered yet.
      - clkmon rows and the planted fault clkmon_stop_unwired; clock_loss_safe,
        reset_glitch_held and reset_pulse (control bench); lev_absent and
        lev_loss rows, every corner
+
+The covering rows of F1, F2, F3 and E7 passed at every corner in the
+``.ci/run`` named in section 3 of the README (clean clone, rectifier
+extracted, every other block from its schematic), and the planted fault
+clkmon_stop_unwired was caught by clkmon_stuck_low there. In that run REFOK
+rose at 6.79 uA of a 20 ms IREF ramp at tt (6.52 to 7.34 uA over the
+corners) with the loop current at most 0.406 mA; a lost LEV turned the
+output on within 114 to 171 us; LC shorted to VSS or VDD while running
+turned it on within 110 to 207 us; a stopped clock forced the on level
+within 137 to 225 us; the guard's least margin from VB was 51.5 mV over the
+corners and 42.6 mV over 30 samples at tt, both at IREF 5 uA.
+
+The first clean-clone run of this landing (commit 6efdd7a) failed
+gates_step_on at tt: blanking ended at 4.52 ms, after the target step. Runs
+of the bench's deck with the controller's nets saved showed a kit flop
+changing state in one time step at reltol 1e-3, where the time points that
+ngspice accepted were not settled solutions of the kit's cells; the Sparse
+solver did not cure it, and the bench now runs at reltol 1e-4
+(doc/notes/58-gates-flop-flip.rst).
