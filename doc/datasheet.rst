@@ -115,8 +115,8 @@ capacitors, 1.98 V, 105 C).
 The table below gives every row of the specification and of the project's
 own sign-off configuration, with its limit and the least, typical and
 greatest value over the corners, sweeps and samples of one sign-off run, the
-``.ci/run`` (``make check``) in a clean clone of commit c82bcb3 on 24 December
-2026. That run ended SIGNOFF PASS on both configurations, and the table is
+``.ci/run`` (``make check``) in a clean clone of commit 0cfc62e on 25 December
+2026. That run ended SIGNOFF PASS on all three configurations, and the table is
 written from its figures by ``scripts/characteristics.py``. The typical column is the tt value where the row has
 exactly one. In every bench the drawn rectifier, its five leaves and the wiring
 between them, is simulated from its extracted layout (capacitance only), and every other block from its

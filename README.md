@@ -106,32 +106,37 @@ centroid with M1 and M2 and M3r with M1r. The pictures are
 
 ## 3. Results
 
-The table below gives the figures of one `.ci/run` (`make check`) in a clean
-clone of commit c82bcb3 beside the project, with an empty HOME, run on
-24 December 2026 from 17:28 to 18:22 UTC on 8 cores (53 minutes, over the
-30 minutes that CI aims at). `signoff run` ended SIGNOFF PASS on
-`signoff/bunip.toml` (36 of 36 rows, all four planted faults caught) and on
-`signoff/bunip_rect.toml` (DRC, LVS and extraction of the drawn rectifier,
-the rectifier row at every corner, the coupling row, the planted layout
-fault caught). The datasheet (`doc/datasheet.rst`) gives the same figures
+The tables below give the figures of one `.ci/run` (`make check`) in a clean
+clone of commit 0cfc62e beside the project, with an empty HOME, run on
+25 December 2026 from 05:28 to 06:05 UTC on 8 cores (37 minutes: the tests
+5.4 minutes, `signoff/bunip_rect.toml` 12.3, `signoff/bunip.toml` 36.4 and
+`signoff/bunip_safe.toml` 36.9, side by side). `signoff run` ended SIGNOFF
+PASS on `signoff/bunip.toml` (29 of 29 rows, all four planted faults
+caught), on `signoff/bunip_safe.toml` (29 of 29 rows, the planted clock
+monitor fault caught) and on `signoff/bunip_rect.toml` (DRC, LVS and
+extraction of the drawn rectifier, the rectifier row at every corner, the
+coupling row, the planted layout fault caught). The datasheet (`doc/datasheet.rst`) gives the same figures
 with their least, typical and greatest values. In every bench the drawn
 rectifier (its five leaves and the wiring between them) is simulated
 extracted (capacitance only) and every other block from its schematic with
 junction areas and estimated wire loads, so the source column reads "rect
 extracted" where the rectifier is in the bench and "schematic" where it is
-not. The limits are the specification's, and ss_cold is ss, 1.62 V, -40 C and
-ff_hot is ff, 1.98 V, 105 C.
+not. The controller runs as its RTL through d_cosim in every channel bench
+but gates, where it runs as extracted kit cells. The limits of
+`signoff/bunip.toml` are the specification's; the rows marked "project row"
+are the project's own. ss_cold is ss, 1.62 V, -40 C and ff_hot is ff,
+1.98 V, 105 C.
 
 | row | limit | tt | tt, ss_cold and ff_hot | bench | source |
 |-----|-------|----|------------------------|-------|--------|
 | oscillator starts from rest | 1 | 1 | 1 at every corner | osc | rect extracted |
-| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.2 mV | 298.5 to 299.2 mV | osc | rect extracted |
+| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.1 mV | 298.5 to 299.1 mV | osc | rect extracted |
 | output off, on after Q 13, off after Q 40 (tt) | 1 | 1 | tt only | channel | rect extracted |
-| cycles from the Q 13 step to on | 0 to 40 | 9.0 | 7.8 to 9.9 | channel | rect extracted |
-| cycles from the Q 40 step to off | 0 to 40 | 20.7 | 20.1 to 21.9 | channel | rect extracted |
+| cycles from the Q 13 step to on | 0 to 40 | 8.6 | 7.7 to 9.5 | channel | rect extracted |
+| cycles from the Q 40 step to off | 0 to 40 | 21.1 | 20.3 to 21.6 | channel | rect extracted |
 | rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.05 to 0.20 % | 0.04 to 0.30 % | rect | rect extracted |
 | rectifier DC error, whole drawn rectifier extracted | -3 to 3 % | 0.05 to 0.20 % | 0.04 to 0.30 % | rect | rect extracted |
-| trip amplitude sigma, 30 samples | at most 2 mV | 1.52 mV | tt only | trip | rect extracted |
+| trip amplitude sigma, 30 samples | at most 2 mV | 1.78 mV | tt only | trip | rect extracted |
 | trip ratio | 0.647 to 0.687 | 0.6687 | tt only | trip | rect extracted |
 | release ratio | 0.776 to 0.824 | 0.7991 | tt only | trip | rect extracted |
 | trip ratio drift (supply, temperature) | -3 to 3 % | | -0.04 to 0.11 % | drift | rect extracted |
@@ -139,7 +144,7 @@ ff_hot is ff, 1.98 V, 105 C.
 | trip ratio drift, stretch | -1 to 1 % | | -0.04 to 0.11 % | drift | rect extracted |
 | loop current, off, OUT 0.5 to 1.5 V | 0.36 to 0.44 mA | | 0.402 to 0.407 mA | out | schematic |
 | loop current, on, OUT 0.5 to 1.5 V | 1.8 to 2.2 mA | | 2.01 to 2.03 mA | out | schematic |
-| core supply current | at most 120 uA | 70.6 uA | tt only | idd | rect extracted |
+| core supply current | at most 120 uA | 75.1 uA | tt only | idd | rect extracted |
 | phase margin, inverting amplifier | at least 45 deg | 55.2 deg | 47.8 to 62.5 deg | stab | rect extracted |
 | phase margin, follower | at least 45 deg | 69.0 deg | 52.9 to 87.0 deg | stab | rect extracted |
 | phase margin, replica follower | at least 45 deg | 63.4 deg | 47.4 to 79.9 deg | stab | rect extracted |
@@ -150,19 +155,46 @@ ff_hot is ff, 1.98 V, 105 C.
 | routing and DRC violations of the logic | 0 | 0 | one run | flow | routed logic |
 | setup slack, slow corner, 5% derate | at least 0 ns | 7998.4 ns | one run | flow | routed logic |
 | hold slack, slow corner, 5% derate | at least 0 ns | 0.677 ns | one run | flow | routed logic |
-| setup slack, fast corner, 5% derate | at least 0 ns | 7999.5 ns | one run | flow | routed logic |
-| hold slack, fast corner, 5% derate | at least 0 ns | 0.206 ns | one run | flow | routed logic |
-| output on from rest at Q 3 (project row) | 1 | 1 | 1 at every corner | damped | rect extracted |
-| output on after a step to Q 3 (project row) | 1 | 1 | 1 at every corner | damped | rect extracted |
-| output off through blanking and on after a step to Q 3, logic as kit cells (project row) | 1 | 1 | tt only | gates | rect extracted, logic as extracted kit cells |
+| setup slack, fast corner, 5% derate | at least 0 ns | 7999.4 ns | one run | flow | routed logic |
+| hold slack, fast corner, 5% derate | at least 0 ns | 0.205 ns | one run | flow | routed logic |
+| logic clock (project row) | 25 to 60 kHz | 39.4 kHz | 33.0 to 47.7 kHz | clk | schematic |
 | trip ratio at every corner (project row) | 0.647 to 0.687 | 0.6687 | 0.6685 to 0.6695 | trip | rect extracted |
 | release ratio at every corner (project row) | 0.776 to 0.824 | 0.7991 | 0.7982 to 0.7994 | trip | rect extracted |
-| logic clock (project row) | 25 to 60 kHz | 39.4 kHz | 33.0 to 47.7 kHz | clk | schematic |
-| no output pulse while IREF rises over 6 ms (project row) | 1 | 1 | 1 at every corner | iref_ramp | rect extracted |
-| coil open from power-up, output on (project row) | 1 | 1 | 1 at every corner | coil_open | rect extracted |
-| LC shorted to ground from power-up, output on (project row) | 1 | 1 | 1 at every corner | coil_short | rect extracted |
-| cycles to off after 1.5 ms of a Q 1 target (project row) | 0 to 40 | 25.8 | 25.2 to 26.5 | recovery | rect extracted |
 | 5 fF planted from ON1 to SUM against the drawn coupling (project row) | at least 0.1 % | 0.426 % | tt only | coupling | rect extracted |
+
+The rows of `signoff/bunip_safe.toml`, all the project's own, are below.
+
+| row | limit | tt | tt, ss_cold and ff_hot | bench | source |
+|-----|-------|----|------------------------|-------|--------|
+| output off through blanking and on after a step to Q 3, logic as kit cells | 1 | 1 | tt only | gates | rect extracted, logic as extracted kit cells |
+| no output pulse while IREF rises over 20 ms and over 1 ms | 1 | 1 | 1 at every corner | iref_ramp | rect extracted |
+| LEV absent from power-up: off through the reference wait, then on | 1 | 1 | 1 at every corner | lev_absent | rect extracted |
+| time from power-up to on, LEV absent | at most 40 ms | 24.6 ms | 19.8 to 30.1 ms | lev_absent | rect extracted |
+| output on from rest at Q 3 | 1 | 1 | 1 at every corner | damped_rest | rect extracted |
+| LC shorted to ground from power-up, output on | 1 | 1 | 1 at every corner | coil_short | rect extracted |
+| LC shorted to ground while running, output on | 1 | 1 | 1 at every corner | coil_short | rect extracted |
+| LC shorted to VDD while running, output on | 1 | 1 | 1 at every corner | coil_short | rect extracted |
+| cycles to off after 1.5 ms of a Q 1 target | 0 to 40 | 25.7 | 25.4 to 26.9 | recovery | rect extracted |
+| LEV lost while running: on with no target, off when it returns, on with a target | 1 | 1 | 1 at every corner | lev_loss | rect extracted |
+| time from LEV's loss to on, no target | at most 500 us | 135.5 us | 114.1 to 171.2 us | lev_loss | rect extracted |
+| output on after a step from Q 40 to Q 3 | 1 | 1 | 1 at every corner | damped_step | rect extracted |
+| coil open from power-up, output on | 1 | 1 | 1 at every corner | coil_open | rect extracted |
+| logic clock stopped low or high: on within 0.4 ms, and held on with a target | 1 | 1 | 1 at every corner | control | rect extracted |
+| RST_N glitches of 5 ns, 50 ns and 0.5 us leave a held on level on | 1 | 1 | 1 at every corner | control | rect extracted |
+| a 10 us RST_N pulse resets the controller | 1 | 1 | 1 at every corner | control | rect extracted |
+| loop current with IREF lost | at most 100 uA | 5.7 uA | 4.5 to 7.0 uA | control | rect extracted |
+| IREF read valid, rising | 5.5 to 9 uA | 6.98 uA | 6.67 to 7.44 uA | refmon | schematic |
+| IREF read invalid, falling | at least 5 uA | 6.22 uA | 5.95 to 6.62 uA | refmon | schematic |
+| LEV read valid, rising | 150 to 250 mV | 203.1 mV | 189.7 to 213.0 mV | refmon | schematic |
+| LEV read invalid, falling | at least 120 mV | 181.2 mV | 169.2 to 190.6 mV | refmon | schematic |
+| LEV stepped to VB, flagged | at most 20 us | 0.16 us | 0.15 to 0.17 us | refmon | schematic |
+| clock held low, on level forced | 100 to 300 us | 178.0 us | 137.5 to 224.5 us | clkmon | schematic |
+| clock held high, on level forced | 100 to 300 us | 178.0 us | 137.5 to 224.5 us | clkmon | schematic |
+| clock running, on level forced | 0 | 0 | 0 at every corner | clkmon | schematic |
+| clock running from an IREF of 1 uA, on level forced | 0 | 0 | 0 at every corner | clkmon | schematic |
+| release after the clock's first edge | at most 50 us | 0.33 us | 0.32 to 0.35 us | clkmon | schematic |
+| coil guard's least margin from VB, IREF 10 and 5 uA | at least 20 mV | 73.5 and 57.6 mV | 51.5 to 90.0 mV | guard | schematic |
+| the same, least of 30 mismatch samples at tt | at least 20 mV | 61.9 and 42.6 mV | tt only | guard | schematic |
 
 The flow's slack is taken against a 10 us clock constraint, while the
 fastest clock over the corners and crossings has an 18.3 us period. The
@@ -175,10 +207,16 @@ Other figures printed by the same run are given below.
 | figure | tt | ss_cold | ff_hot | bench |
 |--------|----|---------|--------|-------|
 | LC with the coil open | 64.1 mV | 36.7 mV | 99.0 mV | coil_open |
-| VDD current with LC shorted to ground | 98.5 uA | 91.2 uA | 102.6 uA | coil_short |
-| output on after reset at Q 3 (blanking timeout) | 9.68 ms | 11.60 ms | 7.95 ms | damped |
+| VDD current with LC shorted to ground | 102.4 uA | 94.9 uA | 107.5 uA | coil_short |
+| on after LC is shorted to ground while running | 139.7 us | 175.7 us | 135.8 us | coil_short |
+| on after LC is shorted to VDD while running | 159.8 us | 206.7 us | 110.2 us | coil_short |
+| output on after power-up at Q 3 (blanking timeout) | 8.87 ms | 11.50 ms | 7.40 ms | damped_rest |
+| cycles from the Q 3 step to on | 5.5 | 6.4 | 5.0 | damped_step |
 | tank amplitude held under the Q 1 target | 6.0 mV | 6.6 mV | 3.7 mV | recovery |
-| highest FAULT level after 1 ms, Q 40 and Q 13 | 6.6 uV | 3.8 nV | 1.3 mV | channel |
+| REFOK high while IREF rises over 20 ms, at IREF | 6.79 uA | 7.34 uA | 6.52 uA | iref_ramp |
+| on after the logic clock stops low, in the channel | 170.2 us | 224.4 us | 137.4 us | control |
+| highest FAULT level after 1 ms, Q 40 and Q 13 | 87 nV | 36 nV | 30 nV | channel |
+| end of blanking, logic as kit cells | 3.31 ms | | | gates |
 | rectifier DC error at 100 mV with the drawn ON1 to SUM coupling (0 aF) removed, and with 5 fF added | 0.200 %, +0.000 and +0.426 % | | | coupling |
 
 The planted faults and the rows that caught them in that run are listed
@@ -189,21 +227,20 @@ below.
 | vb_miller_to_vss | VB buffer's Miller capacitor returned to VSS | stability_vb, 37.8 deg at ff_hot |
 | trip_tap_length | trip tap's bottom resistor 100 um short, k_trip 0.428 to 0.395 | trip_ratio_typical, no trip inside the bench's sweep |
 | ctrl_sync_reset | output register of bunip_ctrl reset synchronously | logic_reset, 17,500 unknown points |
-| ctrl_blank_minimum | blanking ends at 128 cycles whatever the tank reads | logic_bench, 9 failed checks |
+| ctrl_blank_minimum | blanking ends at 128 cycles whatever the tank reads | logic_bench, 15 failed checks |
+| clkmon_stop_unwired | the clock monitor's output gate takes ON_IN twice, so a stopped clock never forces the on level | clkmon_stuck_low, no on edge at any corner (`signoff/bunip_safe.toml`) |
 | parent_sum_via | the via that lands SUM on the inverting amplifier's input left out of the drawn parent | LVS of bunip_rect, SUM split in two |
 
-The VB buffer's current limit raised its phase margin, so vb_miller_to_vss
-now fails stability_vb at ff_hot alone (37.8 deg), where it read 5.8 deg
-before. signoff's own table (`spec/table.md` of the run) calls every
-figure of `signoff/bunip.toml` "met on the schematic", because each bench
-also holds blocks that are not drawn. The run decks take bunip_rect from
-Magic's extraction. The trip sigma of 30 samples read 1.79 mV with the five
-leaves extracted and the wiring estimated, and 1.52 mV with the whole
-rectifier drawn and the bias, guard and oscillator changes of this landing.
-The same seed need not draw the same mismatch on both netlists. `make
-mismatch` has not been run again since the leaves were drawn
-(`doc/mismatch.rst`: 1.605 mV over 100 samples at tt, 95% upper bound
-1.820 mV, and 1.822 mV over 30 samples at ss_cold, on the earlier netlist).
+signoff's own table (`spec/table.md` of the run) calls every figure of
+`signoff/bunip.toml` and `signoff/bunip_safe.toml` "met on the schematic",
+because each bench also holds blocks that are not drawn. The run decks take
+bunip_rect from Magic's extraction. The trip sigma of 30 samples read
+1.78 mV in this run and 1.52 mV in the run of c82bcb3: the reference
+monitor, the clock monitor and the reset filter add devices to the netlist,
+so the same seeds draw a different mismatch. `make mismatch` has not been
+run again since the leaves were drawn (`doc/mismatch.rst`: 1.605 mV over 100
+samples at tt, 95% upper bound 1.820 mV, and 1.822 mV over 30 samples at
+ss_cold, on an earlier netlist).
 
 The trip bench reads trip and release on a ramp of the tank amplitude at
 8 mV/ms, and the filter's group delay of about 105 us lags that ramp by about
@@ -214,15 +251,18 @@ rate moved both figures by less than 0.3%.
 
 The core supply current includes the 10 uA of IREF, which the bench feeds from
 VDD, and the output buffer cell and pin loads of the d_cosim stand-in. It
-rose from 66.4 uA with the coil guard (about 3 uA) and the VB buffer's limit
-bias (1 uA). The controller's own cells drew 0.022 uA in the gates bench of
-the same run (ctrl_idd_ua, tt), not counting the clock pins, which the clock
-bridge drives.
+rose from 70.6 uA in the run of c82bcb3 with the reference monitor (2.93 uA
+in its own bench at tt), the clock monitor (1.05 uA), the reset filter and
+the larger coil guard (3.61 uA). The controller's own cells drew 0.041 uA
+in the gates bench of the same run (ctrl_idd_ua, tt), not counting the
+clock pins, which the clock bridge drives.
 
 The crossings (ss at -40 C and ff and ss at 105 C, all at 1.62 V, with the
 passives against the transistors) are recorded in `doc/crossings.rst` from the
 schematic, every row met after the clock's charge switch was lengthened. They
-were run before this landing's changes and have not been run again. The
+were run before the monitors were added and have not been run again; the
+reference monitor, clock monitor, reset filter and coil guard have no
+crossing record. The
 stab bench was also run at the four crossings with the rectifier extracted
 (`signoff sim signoff/crossings/bunip.toml stab --corner ss_cold_rclow,ff_hot_lv_rclow,ff_hot_lv_rchigh,ss_hot_lv_rchigh --samples 0`),
 and its lowest margin was 47.7 deg (replica follower, ff, 1.62 V, 105 C,
