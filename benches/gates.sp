@@ -8,13 +8,13 @@ bunip gates: heavy target after blanking, controller as kit transistors
 .include ctrl_gates.spice
 .include fixture.spice
 .param vdd=1.8
-* The bench keeps the reltol of 1e-4 that the sign-off header sets, where
-* the other fault benches take 1e-3, and a 1 us maximum step. At 1e-3 the
+* The bench runs at reltol 1e-4, as the sign-off header does, where the
+* other fault benches take 1e-3, and a 1 us maximum step. At 1e-3 the
 * kit flop that holds ref_meta changed state in one time step while its
 * input and RST_N were steady, at 1.16 and 1.21 ms of one run at tt, so
 * blanking restarted and never ended; Gear's method and the Sparse solver did
 * not cure it (doc/notes/58-gates-flop-flip.rst).
-.options rshunt=1e12 klu
+.options reltol=1e-4 rshunt=1e12 klu
 
 * supplies and references
 vdd   vdd   0  pwl(0 0 100u {vdd})
@@ -30,8 +30,8 @@ rrst  rsts  rst_n 1k
 * Blanking ends once the references have been valid for 128 clock edges and
 * the tank reads undamped, 3.31 ms at tt in the run that took this bench to
 * reltol 1e-4 (REFOK high from 66 us, reset released at 203 us), so the
-* target steps in at 3.8 ms. A start at Q 3 would hold blanking to its 384-cycle timeout, a
-* run that the gate netlist cannot afford.
+* target steps in at 3.8 ms. A start at Q 3 would hold blanking to its
+* 384-cycle timeout, a run that the gate netlist cannot afford.
 xtank lc fb vb qstep bench_tank rq=4.09k
 vq    qstep 0  pwl(0 0 3.8m 0 3.803m 1)
 vloop 0 loop -1.0

@@ -543,8 +543,9 @@ turned it on within 110 to 207 us; a stopped clock forced the on level
 within 137 to 225 us; the guard's least margin from VB was 51.5 mV over the
 corners and 42.6 mV over 30 samples at tt, both at IREF 5 uA.
 
-The first clean-clone run of this landing (commit 6efdd7a) failed
-gates_step_on at tt: blanking ended at 4.52 ms, after the target step. Runs
+Two clean-clone runs of this landing (commits bf55f8b and 6efdd7a) failed
+gates_step_on at tt: blanking ended after the target step, at 3.89 and
+4.52 ms. Runs
 of the bench's deck with the controller's nets saved showed a kit flop
 changing state in one time step at reltol 1e-3, where the time points that
 ngspice accepted were not settled solutions of the kit's cells; the Sparse
