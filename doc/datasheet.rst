@@ -18,8 +18,10 @@ synthesised controller, clocked by an on-chip RC oscillator, switch a
 mirrored loop current from 0.4 mA to 2 mA when a metal target damps the tank
 below two thirds of its undamped amplitude.
 
-The channel needs no external smoothing capacitor and no trim. Every bias is
-mirrored from one 10 uA reference current. An open coil, a coil shorted to
+The channel needs no external smoothing capacitor. A 7-bit production trim
+on the tap divider moves the switching point over -21% to +21% of the tank
+resistance at which it switches (section 5.2), and its reset code gives the
+untrimmed channel. Every bias is mirrored from one 10 uA reference current. An open coil, a coil shorted to
 either rail, a missing or lost level reference and a stopped logic clock
 turn the output on, the channel's safe state, and a reference or tank that
 comes up late at power-up gives no false output (section 8).
@@ -53,7 +55,8 @@ below.
    * - LEV
      - input
      - level reference, 300 mV above VB, read valid above 213 mV at worst
-       (section 8); the tap divider loads it with about 1 Mohm to VB
+       (section 8); the tap divider loads it with 300 kohm to VB at the
+       reset code (250 to 380 kohm over the trim codes)
    * - VB
      - output
      - tank cold end and rectifier reference, 0.93 to 1.02 V
@@ -71,6 +74,19 @@ below.
    * - OUT
      - output
      - loop current sink, 0.4 mA off and 2 mA on, 0.5 to 1.5 V compliance
+   * - TRIM_CLK
+     - input
+     - trim shift clock, rising edge, at most 1 MHz; tie to VSS when unused
+   * - TRIM_EN
+     - input
+     - trim shift enable, high while a code is shifted; tie to VSS when
+       unused
+   * - TRIM_IN
+     - input
+     - trim serial data, most significant bit first
+   * - TRIM_OUT
+     - output
+     - trim serial read-back, the code's most significant bit, CMOS at VDD
 
 3. Operating conditions
 =======================
@@ -171,6 +187,166 @@ chip's own load on LC. A target that lowers Rp_eff below about two thirds of
 its undamped value turns the output on, and the output turns off again once
 Rp_eff is back above about 0.8 of it.
 
+5.1 Switching resistance
+------------------------
+
+The output turns on when the tank's parallel resistance, coil loss and
+target together, falls to Rp_on and turns off when it rises again to
+Rp_off. Because the undamped amplitude is g (2/pi) I_OSC Rp_eff and the trip
+and release amplitudes are fixed fractions of LEV,
+
+    Rp_on = k_trip s(code) V_LEV / (g (2/pi) I_OSC),
+
+and likewise Rp_off with k_release, where I_OSC is mirrored from IREF, g is
+the oscillator's gain (1.01 to 1.03 at tt), and s(code) = 290 / (367 - code)
+is the trim's scale (section 5.2), 1 at the reset code. A switching distance
+is set by choosing the target's Rp at that distance, which for a given coil
+and target is a property of the sensing face, not of this chip. With the
+tank of the table above the rp bench, which ramps Rp through trip and back
+by 1.2% a ms with the real oscillator, read the figures below at tt
+(``make rp-records``, ``signoff sim signoff/bunip_trim.toml rp --corner tt``
+with the ``--at`` settings named, rectifier extracted, every other block
+from its schematic). The corners are rows of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run at tt
+     - Rp_on
+     - Rp_off
+     - Undamped amplitude
+   * - IREF 10 uA, LEV 300 mV, reset code
+     - 33.20 kohm
+     - 40.22 kohm
+     - 297.4 mV
+   * - ramp at half the rate (``ramp=10m``)
+     - 33.34 kohm
+     - 40.06 kohm
+     - 297.3 mV
+   * - IREF 5% low (``iref_scale=0.95``)
+     - 35.01 kohm
+     - 42.41 kohm
+     - 282.8 mV
+   * - IREF 5% high (``iref_scale=1.05``)
+     - 31.58 kohm
+     - 38.21 kohm
+     - 311.8 mV
+   * - LEV 5% low (``lev_scale=0.95``)
+     - 31.54 kohm
+     - 38.11 kohm
+     - 296.7 mV
+   * - LEV 5% high (``lev_scale=1.05``)
+     - 34.88 kohm
+     - 42.28 kohm
+     - 297.8 mV
+
+The bench's ramp reads Rp_on 0.4% low and Rp_off 0.4% high against the run
+at half the rate, so against a static reading the bias is about 0.8% on
+each, by linear extrapolation in the rate. The switching resistance follows
+LEV / IREF to within 0.5%: 5% on IREF moves Rp_on by -4.9% and +5.5%, and 5%
+on LEV by +5.1% and -5.0%. The rows of section 4 hold at IREF = 10 uA and
+LEV = 300 mV exactly, so the user's tolerance on IREF and LEV adds directly
+to the switching resistance's spread, or is trimmed out with it. The
+undamped amplitude follows IREF alone (+4.9% and -4.9% for 5%), while the
+release level follows LEV, so at the reset code IREF may fall by about 20%
+before the undamped tank no longer releases the output (19% of margin was
+left at IREF 5% low). The ratio of the two switching resistances, which
+sets the hysteresis, moves by 0.3% at most between the runs at the bench's
+own rate.
+
+5.2 Production trim
+-------------------
+
+The trim scales both taps of the level divider together, so the switching
+resistance moves and the hysteresis stays a ratio, while the oscillator and
+its amplitude are untouched. The divider is built from 367 equal unit
+strips. 240 of them are fixed, and a code c leaves 127 - c more in series
+above them, in seven binary-weighted segments that PMOS switches take out,
+so both taps scale by s(c) = 290 / (367 - c). Each switch adds about 60 ohm,
+a sixteenth of a unit, where it conducts. The figures below come from the
+taps bench at tt (``signoff sim signoff/bunip_trim.toml taps --corner tt``)
+and the rp bench at tt (``make rp-records``); the corners are rows of
+section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Condition
+   * - code, reset value
+     - 7 bits, 77
+     - RST_N low
+   * - trip tap at code 0
+     - -20.9%
+     - against code 77
+   * - trip tap at code 127
+     - +20.8%
+     - against code 77
+   * - Rp_on and Rp_off at code 0
+     - -20.8% and -21.5%
+     - rp bench, ``make rp-records``
+   * - Rp_on and Rp_off at code 127
+     - +21.0% and +21.6%
+     - rp bench, 3 ms start
+   * - step between adjacent codes
+     - 0.26 to 0.45%
+     - rising with the code
+   * - largest single switch
+     - 0.057 units
+     - of 1.03 kohm
+   * - spread of the release-to-trip tap ratio
+     - 0.001%
+     - over the 128 codes
+
+At code 127 the release level lies 4.4% below the undamped amplitude of the
+reference tank (rp bench at tt, code 127 after a 3 ms start), against 25% at
+the reset code. In the same set of runs the output never released at code
+127 with IREF 5% low or LEV 5% high. The top codes are therefore meant for a
+tank whose undamped Rp lies well above its switching Rp. By the trim's law
+from the reset code's run, codes above 112 leave less than 10% of margin,
+and such a code must be checked against the application's undamped
+amplitude and IREF tolerance.
+
+The code is shifted in through four pins, as below. While TRIM_EN is high
+each rising edge of TRIM_CLK shifts TRIM_IN into the code's least
+significant bit and the code up by one, so seven clocks load a code most
+significant bit first, and TRIM_OUT, the code's most significant bit,
+gives the old code out in the same order. Shifting a code round reads it
+back. While TRIM_EN is low the code holds whatever TRIM_CLK does. The code
+changes while it is shifted, so the output should be ignored until the
+seventh clock. RST_N low sets the code to 77, so the integrating chip must
+store the trimmed code (in fuses or memory) and load it after every reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Timing
+     - Value
+     - Condition
+   * - TRIM_CLK frequency
+     - at most 1 MHz
+     - constraint of the logic's flow
+   * - TRIM_EN, TRIM_IN set-up and hold to TRIM_CLK rising
+     - 200 ns
+     - input delay of the flow's constraint
+   * - code after reset
+     - 77
+     - RST_N low at least 10 us
+
+The trim search (the trim bench, ``scripts/trim.py``) finds a code for a
+target of 10% below the untrimmed Rp_on at each corner. It runs the rp bench
+at the reset code, sweeps the divider over all 128 codes, takes the code
+whose trip tap lies nearest the target's ratio, runs the rp bench at that
+code and corrects by that run's error, at most three ramps in all. Its
+results are rows of section 4: at tt it chose code 45 and read Rp_on
+29.92 kohm against a target of 29.88 kohm (+0.13%) in three simulations
+(``signoff sim signoff/bunip.toml trim --corner tt`` during the design, the
+trim bench then being in that configuration).
+
 6. Typical characteristics
 ==========================
 
@@ -244,6 +420,10 @@ bunip_rstf. Its registers are listed below.
    * - out_on
      - 1
      - output register, reset asynchronously to off
+   * - trim
+     - 7
+     - trim code, clocked by TRIM_CLK, reset asynchronously to 77
+       (section 5.2)
 
 After reset the output stays off while the references settle and the tank
 starts from rest. Blanking counts clock cycles only while REFOK is high, and
@@ -273,10 +453,16 @@ blanking, a coil fault from power-up and its clearing, a one-clock FAULT
 pulse after the minimum blanking, references valid late, never valid, and
 lost and restored with and without a target, at 28.7, 40 and 54.7 kHz) and a
 reset test in Icarus that counts unknown values of out_on on a 1 ns grid,
-both run by the ``logic`` bench. The kit's stock OpenROAD flow places and
-routes it on sky130hd with a 10 us clock constraint, a 5% derate and slow
-(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
-(``flow/``). The figures of both are rows of section 4.
+both run by the ``logic`` bench. The bench also loads the trim register
+with two codes, reads them back, holds the code while TRIM_EN is low and
+returns it to 77 on reset, and its blanking checks fail at any blanking
+length other than 128 cycles. The kit's stock OpenROAD flow places and
+routes it on sky130hd with a 10 us clock constraint, a 1 MHz TRIM_CLK, a
+5% derate and the kit's Liberty nearest the product's slow and fast
+corners, ss at -40 C and 1.60 V and ff at 100 C and 1.95 V (``flow/``). Its
+setup slack is the period less the output delay and cannot fail, so its
+hold slack and violations carry the check. The figures of both are rows of
+section 4.
 
 8. Fault behaviour
 ==================

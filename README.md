@@ -25,6 +25,13 @@ within the specification's 40 cycles. With IREF missing neither loop level
 can be made, and the loop current falls under 0.1 mA, which a receiving
 input reads as a broken wire.
 
+A 7-bit production trim on the tap divider scales both taps together, so
+it moves the tank resistance at which the output switches over -21% to +21%
+while the hysteresis stays a ratio. A tester loads the code through a
+serial interface (TRIM_CLK, TRIM_EN, TRIM_IN, TRIM_OUT) into a register of
+the controller, whose reset code 77 gives the untrimmed channel, and a trim
+search bench finds the code for a target switching resistance.
+
 ## 1. Block diagram
 
 ```
@@ -54,8 +61,10 @@ FB --+ |                   |                   |         |
                                                                   +--------------+        +-----------+
 ```
 
-Each block is one SPICE subcircuit in `spice/`, and `spice/bunip.spice` only
-connects them. The controller is `rtl/bunip_ctrl.sv`. `make ctrl` synthesises
+The trim pins TRIM_CLK, TRIM_EN and TRIM_IN enter bunip_ctrl, whose trim
+register drives the seven trim bits of bunip_taps (drawn in the comparator's
+box) and TRIM_OUT. Each block is one SPICE subcircuit in `spice/`, and
+`spice/bunip.spice` only connects them. The controller is `rtl/bunip_ctrl.sv`. `make ctrl` synthesises
 it with Yosys to sky130_fd_sc_hd cells and writes the gate netlist as SPICE.
 The gates bench runs the whole channel with that netlist, its kit cells taken
 from their extracted layout, and CLK alone passed through an adc and a dac
@@ -196,11 +205,13 @@ The rows of `signoff/bunip_safe.toml`, all the project's own, are below.
 | coil guard's least margin from VB, IREF 10 and 5 uA | at least 20 mV | 73.5 and 57.6 mV | 51.5 to 90.0 mV | guard | schematic |
 | the same, least of 30 mismatch samples at tt | at least 20 mV | 61.9 and 42.6 mV | tt only | guard | schematic |
 
-The flow's slack is taken against a 10 us clock constraint, while the
-fastest clock over the corners and crossings has an 18.3 us period. The
-flow's slow corner is the kit's ss Liberty at 100 C and 1.60 V and its fast
-corner the ff Liberty at -40 C and 1.95 V, because the kit has no Liberty at
-1.62 or 1.98 V.
+The flow's slack is taken against a 10 us clock constraint and a 1 MHz
+TRIM_CLK, while the fastest logic clock over the corners and crossings has
+an 18.3 us period, so its setup slack cannot fail and its hold slack and
+violations carry the check. Its slow corner is the kit's ss Liberty at
+-40 C and 1.60 V and its fast corner the ff Liberty at 100 C and 1.95 V, the
+files nearest the product's ss_cold and ff_hot corners, because the kit has
+no Liberty at 1.62 or 1.98 V.
 
 Other figures printed by the same run are given below.
 
