@@ -153,7 +153,7 @@ $(MODEL_OUT)/tt.txt:
 
 # switching Rp at tt against IREF, LEV, the ramp's rate and the code extremes
 RP_OUT   ?= build/rp
-RP_RUNS  := reset half_rate iref_low iref_high lev_low lev_high code_0 code_127
+RP_RUNS  := reset half_rate iref_low iref_high lev_low lev_high code_0 code_63
 RP_LOGS  := $(RP_RUNS:%=$(RP_OUT)/%.txt)
 RP_SIM    = signoff sim signoff/bunip_trim.toml rp --corner tt -j 1
 RP_AT_reset     :=
@@ -163,7 +163,7 @@ RP_AT_iref_high := --at iref_scale=1.05
 RP_AT_lev_low   := --at lev_scale=0.95
 RP_AT_lev_high  := --at lev_scale=1.05
 RP_AT_code_0    := --at trim_code=0
-RP_AT_code_127  := --at trim_code=127 --at t_start=3m
+RP_AT_code_63   := --at trim_code=63 --at t_start=3m
 
 .PHONY: rp-records rp-runs
 

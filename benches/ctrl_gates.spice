@@ -13,7 +13,7 @@
 .options xtrtol=7
 
 .subckt bunip_ctrl clk rst_n det fault ref_ok trim_clk trim_en trim_in out_on
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_out VDD VSS
++ trim0 trim1 trim2 trim3 trim4 trim5 trim_out VDD VSS
 
 * clock bridge
 aclk_in  [clk]   [clk_d]    clock_in
@@ -24,7 +24,7 @@ cpin     clk     VSS        32f  $ CLK pins, 18 x 1.79 fF; the netlist now holds
 vsense VDD vdd_logic 0
 
 xgates clk_edge rst_n det fault ref_ok trim_clk trim_en trim_in out_on
-+      trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_out vdd_logic VSS bunip_ctrl_gates
++      trim0 trim1 trim2 trim3 trim4 trim5 trim_out vdd_logic VSS bunip_ctrl_gates
 
 .model clock_in  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model clock_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)

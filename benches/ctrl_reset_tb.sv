@@ -28,7 +28,7 @@ module ctrl_reset_tb;
     logic       trim_en  = 1'b0;
     logic       trim_in  = 1'b0;
     logic       out_on;
-    logic [6:0] trim;
+    logic [5:0] trim;
     logic       trim_out;
 
     bunip_ctrl dut (

@@ -24,7 +24,7 @@ module channel_model #(
     output logic       det,
     output logic       clk,
     output logic       out_on,
-    output logic [6:0] trim,
+    output logic [5:0] trim,
     output logic       trim_out
 );
 
@@ -127,7 +127,7 @@ module logic_scenario #(
     localparam int  HOLD_CYCLES  = 4;
     localparam int  QUIET_CYCLES = 10;
     localparam real TRIM_PERIOD_NS = 1.0e3;
-    localparam int  TRIM_RESET     = 77;
+    localparam int  TRIM_RESET     = 38;
 
     int   checks   = 0;
     int   failures = 0;
@@ -171,7 +171,7 @@ module logic_scenario #(
     logic       trimmed_clk   = 1'b0;
     logic       trimmed_en    = 1'b0;
     logic       trimmed_in    = 1'b0;
-    logic [6:0] trimmed_code;
+    logic [5:0] trimmed_code;
     logic       trimmed_out;
     logic       trimmed_det, trimmed_logic_clk, trimmed_on;
     logic       trimmed_done  = 1'b0;
@@ -712,14 +712,14 @@ module logic_scenario #(
     // The tester drives trim_en and trim_in on the falling trim clock edge
     // and samples trim_out just ahead of the rising one. With round set,
     // trim_out is shifted back into trim_in, so the code is read and kept.
-    task automatic shift_trim(input logic [6:0] code, input logic round,
-                              output logic [6:0] read);
+    task automatic shift_trim(input logic [5:0] code, input logic round,
+                              output logic [5:0] read);
         read       = 'x;
         trimmed_en = 1'b1;
-        for (int index = 6; index >= 0; index--) begin
+        for (int index = 5; index >= 0; index--) begin
             trimmed_in = round ? trimmed_out : code[index];
             #(TRIM_PERIOD_NS / 2.0);
-            read        = {read[5:0], trimmed_out};
+            read        = {read[4:0], trimmed_out};
             trimmed_clk = 1'b1;
             #(TRIM_PERIOD_NS / 2.0);
             trimmed_clk = 1'b0;
@@ -728,7 +728,7 @@ module logic_scenario #(
         trimmed_in = 1'b0;
     endtask
 
-    logic [6:0] trim_read;
+    logic [5:0] trim_read;
     int         trim_baseline;
 
     initial begin
@@ -737,21 +737,21 @@ module logic_scenario #(
         trimmed_rst_n = 1'b1;
         #(TRIM_PERIOD_NS);
         report("trim at its reset code after reset",
-               trimmed_code === 7'(TRIM_RESET) && trimmed_out === 1'b1,
+               trimmed_code === 6'(TRIM_RESET) && trimmed_out === 1'b1,
                $sformatf("trim %0d, trim_out %b", trimmed_code, trimmed_out));
 
         // two codes in turn, each shifting the one before out
-        shift_trim(7'd5, 1'b0, trim_read);
-        report("code 5 loaded with seven trim clocks",
-               trimmed_code === 7'd5, $sformatf("trim %0d", trimmed_code));
+        shift_trim(6'd5, 1'b0, trim_read);
+        report("code 5 loaded with six trim clocks",
+               trimmed_code === 6'd5, $sformatf("trim %0d", trimmed_code));
         report("reset code read back most significant bit first",
-               trim_read === 7'(TRIM_RESET), $sformatf("read %0d", trim_read));
+               trim_read === 6'(TRIM_RESET), $sformatf("read %0d", trim_read));
 
-        shift_trim(7'd100, 1'b0, trim_read);
-        report("code 100 loaded with seven trim clocks",
-               trimmed_code === 7'd100, $sformatf("trim %0d", trimmed_code));
+        shift_trim(6'd50, 1'b0, trim_read);
+        report("code 50 loaded with six trim clocks",
+               trimmed_code === 6'd50, $sformatf("trim %0d", trimmed_code));
         report("code 5 read back most significant bit first",
-               trim_read === 7'd5, $sformatf("read %0d", trim_read));
+               trim_read === 6'd5, $sformatf("read %0d", trim_read));
 
         // trim clock and data toggling with the shift disabled
         trim_baseline = trimmed.trim_changes;
@@ -763,13 +763,13 @@ module logic_scenario #(
             trimmed_clk = 1'b0;
         end
         report("trim held while trim_en is low",
-               trimmed_code === 7'd100 && trimmed.trim_changes == trim_baseline,
+               trimmed_code === 6'd50 && trimmed.trim_changes == trim_baseline,
                $sformatf("trim %0d, %0d changes over 10 trim clocks",
                          trimmed_code, trimmed.trim_changes - trim_baseline));
 
-        shift_trim(7'd0, 1'b1, trim_read);
-        report("code 100 read back by shifting it round",
-               trim_read === 7'd100 && trimmed_code === 7'd100,
+        shift_trim(6'd0, 1'b1, trim_read);
+        report("code 50 read back by shifting it round",
+               trim_read === 6'd50 && trimmed_code === 6'd50,
                $sformatf("read %0d, trim %0d", trim_read, trimmed_code));
 
         // The reset is asynchronous, so the code returns with the trim
@@ -777,7 +777,7 @@ module logic_scenario #(
         trimmed_rst_n = 1'b0;
         #1;
         report("reset returns trim to its reset code",
-               trimmed_code === 7'(TRIM_RESET),
+               trimmed_code === 6'(TRIM_RESET),
                $sformatf("trim %0d 1 ns after reset", trimmed_code));
         trimmed_done = 1'b1;
     end

@@ -27,23 +27,21 @@ vc4  c4   0    0
 bt4  t4   0    v = v(vdd) * v(c4)
 vc5  c5   0    0
 bt5  t5   0    v = v(vdd) * v(c5)
-vc6  c6   0    0
-bt6  t6   0    v = v(vdd) * v(c6)
 
-xdut vdd 0 lev vb det tap t0 t1 t2 t3 t4 t5 t6 bunip_taps
+xdut vdd 0 lev vb det tap t0 t1 t2 t3 t4 t5 bunip_taps
 
 .control
 set num_threads=1
 
 * each code's trip and release taps over VB
-let codes = 128
+let codes = 64
 let trip = vector(codes)
 let release = vector(codes)
 let code = 0
 while code lt codes
   let rest = code
-  let weight = 64
-  let bit = 6
+  let weight = 32
+  let bit = 5
   while bit ge 0
     let level = 0
     if rest ge weight
@@ -61,39 +59,37 @@ while code lt codes
   let code = code + 1
 end
 
-* steps and range against the reset code 77
-* Without switch resistance the trip tap is 124 units of 367 - code, so a
-* code's switch share is its departure from that law in units, read against
-* code 0, where every bypass is off. The 1 Tohm that rshunt puts on each of
-* the divider's nodes takes about 0.13 units off every code alike.
+* steps and range against the reset code 38
+* The divider's resistance is 1 / trip up to a scale, and it falls by one
+* trim unit from code 1 to code 2, where one bypass is on in each. Against
+* code 0, where every bypass is off, code 2^k then gives bypass k's share
+* of the divider in units.
 let step = vector(codes - 1)
-let units = vector(codes)
-let hysteresis = vector(codes)
+let resistance = 1 / trip
+let unit = resistance[1] - resistance[2]
+let hysteresis = release / trip
 let k = 0
-while k lt codes
-  let units[k] = (trip[k] / (0.3 * 124 / (367 - k)) - 1) * (367 - k)
-  let hysteresis[k] = release[k] / trip[k]
-  if k lt codes - 1
-    let step[k] = 100 * (trip[k + 1] / trip[k] - 1)
-  end
+while k lt codes - 1
+  let step[k] = 100 * (trip[k + 1] / trip[k] - 1)
   let k = k + 1
 end
 let step_min_pct = vecmin(step)
 let step_max_pct = vecmax(step)
-let range_low_pct = 100 * (trip[0] / trip[77] - 1)
-let range_high_pct = 100 * (trip[127] / trip[77] - 1)
-let switch_units_max = units[0] - vecmin(units)
-let switch_one_max = units[0] - units[1]
-let one = 2
-while one le 64
-  if units[0] - units[one] gt switch_one_max
-    let switch_one_max = units[0] - units[one]
+let range_low_pct = 100 * (trip[0] / trip[38] - 1)
+let range_high_pct = 100 * (trip[63] / trip[38] - 1)
+let switch_one_max = 0
+let one = 1
+while one le 32
+  let share = (resistance[one] - resistance[0]) / unit + one
+  if share gt switch_one_max
+    let switch_one_max = share
   end
   let one = one * 2
 end
+let switch_units_max = (resistance[63] - resistance[0]) / unit + 63
 let hysteresis_spread_pct = 100 * (vecmax(hysteresis) / vecmin(hysteresis) - 1)
-let trip_reset_ratio = trip[77] / 0.3
-let release_reset_ratio = release[77] / 0.3
+let trip_reset_ratio = trip[38] / 0.3
+let release_reset_ratio = release[38] / 0.3
 print step_min_pct step_max_pct range_low_pct range_high_pct
 print switch_one_max switch_units_max hysteresis_spread_pct trip_reset_ratio release_reset_ratio
 .endc

@@ -370,15 +370,16 @@ from the plan with its reason. None has had a review of its own yet.
        so the long project benches started last (F8,
        doc/notes/57-monitor-run-time.rst).
      - make check (scripts/check.sh)
-   * - bunip_taps is built from equal res_high_po unit strips (290 at the
-       reset code) with a 7-bit trim section of 127 strips above the fixed
-       240, whose segments PMOS bypasses take out. The reset code is 77,
-       not 64.
+   * - bunip_taps has a 6-bit trim section of 63 equal res_high_po unit
+       strips in series above its fixed divider of 120 units, whose
+       segments PMOS bypasses take out. The reset code is 38, not 32.
      - The trim must scale both taps together, and the divider's law of
-       1 / (367 - code) cannot give -20% to +20% of the switching Rp about
+       1 / (183 - code) cannot give -20% to +20% of the switching Rp about
        the middle code without the top code's release level lying above
-       the undamped amplitude (doc/notes/60-trim-reset-code.rst). Code 77
-       lies in the middle of the switching Rp range.
+       the undamped amplitude (doc/notes/60-trim-reset-code.rst). Code 38
+       lies in the middle of the switching Rp range. A first cut of 367
+       unit strips made every bench that holds the taps about 1.6 times
+       slower (doc/notes/64-divider-node-count.rst).
      - taps and rp benches, trim search (signoff/bunip_trim.toml)
    * - The switching Rp, trim and trim search rows are in a third
        configuration of the project's own, signoff/bunip_trim.toml.

@@ -50,7 +50,7 @@ module bunip_model #(
     output logic det,
     output logic clk,
     output logic out_on,
-    output logic [6:0] trim,
+    output logic [5:0] trim,
     output logic trim_out,
     output real  i_out_a
 );
@@ -58,11 +58,11 @@ module bunip_model #(
     localparam real PI = 3.14159265358979;
 
     // tap divider units
-    // Code c leaves 127 - c trim units above the fixed 240, and the tap
+    // Code c leaves 63 - c trim units above the fixed 120, and the tap
     // ratios are measured at the reset code.
-    localparam real TAP_UNITS   = 240.0;
-    localparam real TRIM_UNITS  = 127.0;
-    localparam real RESET_UNITS = 290.0;
+    localparam real TAP_UNITS   = 120.0;
+    localparam real TRIM_UNITS  = 63.0;
+    localparam real RESET_UNITS = 145.0;
 
     // oscillator gain against amplitude
     // Linear between the gains fitted at the trip, release and Q 40

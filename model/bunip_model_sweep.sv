@@ -19,7 +19,7 @@ module bunip_model_sweep;
     real  i_osc_a, g_osc, rp_chip_ohm, c_tank_f, f_tank_hz;
     real  osc_amp_v, g_osc_trip, osc_amp_trip_v, g_osc_release, osc_amp_release_v, restart_loss;
     logic trim_clk, trim_en, trim_in, trim_out;
-    logic [6:0] trim;
+    logic [5:0] trim;
     real  e_rect_100, e_rect_200, e_rect_300, e_rect_400;
     real  f_pole1_hz, f_pole2_hz;
     real  k_trip, k_release, e_repl_trip_v, e_repl_release_v, v_comp_offset;
@@ -148,13 +148,13 @@ module bunip_model_sweep;
     // reset code still holds, well before the first drive row that matters.
     task automatic load_trim(input int code);
         trim_en = 1'b1;
-        for (int bit_index = 6; bit_index >= 0; bit_index--) begin
+        for (int bit_index = 5; bit_index >= 0; bit_index--) begin
             trim_in = code[bit_index];
             #(STEP_NS) trim_clk = 1'b1;
             #(STEP_NS) trim_clk = 1'b0;
         end
         trim_en = 1'b0;
-        if (trim != 7'(code)) $fatal(1, "the trim register reads %0d after loading %0d", trim, code);
+        if (trim != 6'(code)) $fatal(1, "the trim register reads %0d after loading %0d", trim, code);
     endtask
 
     initial begin
@@ -178,7 +178,7 @@ module bunip_model_sweep;
         #1 rst_n = 1'b0;
         #999 rst_n = 1'b1;
         if ($value$plusargs("trim=%d", trim_code)) begin
-            if (trim_code < 0 || trim_code > 127) $fatal(1, "trim code %0d is out of range", trim_code);
+            if (trim_code < 0 || trim_code > 63) $fatal(1, "trim code %0d is out of range", trim_code);
             load_trim(trim_code);
         end
 

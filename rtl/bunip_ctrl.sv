@@ -7,8 +7,8 @@ module bunip_ctrl #(
     parameter int TIMEOUT_CYCLES  = 384,
     parameter int HOLD_CYCLES     = 4,
     parameter int REF_WAIT_CYCLES = 1024,
-    parameter int TRIM_WIDTH      = 7,
-    parameter int TRIM_RESET      = 77
+    parameter int TRIM_WIDTH      = 6,
+    parameter int TRIM_RESET      = 38
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -135,9 +135,9 @@ module bunip_ctrl #(
     end
 
     // trim register
-    // The reset code 77 sets the tap divider's switching resistance in the
-    // middle of its -21 % to +21 % trim range, because the divider's law is
-    // 1/(240 + 127 - code) units.
+    // The reset code 38 sets the tap divider's switching resistance in the
+    // middle of its -21% to +21% trim range, because the divider's law is
+    // 1 / (120 + 63 - code) units.
     always_ff @(posedge trim_clk or negedge rst_n) begin
         if (!rst_n)
             trim <= TRIM_WIDTH'(TRIM_RESET);

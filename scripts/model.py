@@ -530,7 +530,7 @@ cdet    det     0       40f
 xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb     vb      0       20p
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
-xtaps   vdd 0 lev vb det tap vdd 0 vdd vdd 0 0 vdd bunip_taps
+xtaps   vdd 0 lev vb det tap 0 vdd vdd 0 0 vdd bunip_taps
 xfilter 0 rect filt bunip_filter
 xcomp   vdd 0 filt repl compdet ibcomp bunip_comp
 ccomp   compdet 0       40f

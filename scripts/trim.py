@@ -12,8 +12,8 @@ import model
 
 BENCHES = model.BENCHES
 
-RESET_CODE  = 77
-CODES       = 128
+RESET_CODE  = 38
+CODES       = 64
 TARGET      = 0.90   # target against the untrimmed switching Rp
 MOST_RAMPS  = 3      # Rp ramps after the untrimmed one
 
@@ -27,17 +27,22 @@ class TrimError(Exception):
 # ----------------------------------------------------------------------------
 
 def with_code(body, code):
-    """The rp bench body at one trim code; the bench must set the code once."""
-    line = re.compile(r"(?im)^\.param\s+trim_code\s*=\s*\S+\s*$")
-    if len(line.findall(body)) != 1:
-        raise TrimError("the rp bench does not set trim_code exactly once")
-    return line.sub(f".param trim_code={code}", body)
+    """The rp bench body at one trim code, run to the end of its trip ramp.
+
+    The bench must set trim_code and trip_only once each.
+    """
+    for name, value in (("trim_code", code), ("trip_only", 1)):
+        line = re.compile(rf"(?im)^\.param\s+{name}\s*=\s*\S+\s*$")
+        if len(line.findall(body)) != 1:
+            raise TrimError(f"the rp bench does not set {name} exactly once")
+        body = line.sub(f".param {name}={value}", body)
+    return body
 
 
 def sweep_body():
     """The taps bench body with every code's trip tap printed."""
     body = model.bench_body(BENCHES / "taps.sp")
-    marker = "* steps and range against the reset code 77"
+    marker = "* steps and range against the reset code 38"
     if marker not in body:
         raise TrimError("the taps bench has no step section to print the sweep before")
     listing = ("let index = 0\nwhile index lt codes\n  let value = trip[index]\n"

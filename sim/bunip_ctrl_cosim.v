@@ -6,7 +6,7 @@
 // controller takes one input vector and drives one output vector.
 module bunip_ctrl_cosim (
     input  logic [7:0] inputs,
-    output logic [8:0] outputs
+    output logic [7:0] outputs
 );
 
     // RST_N is low from time 0, where Verilator sees no falling edge, and the
@@ -28,8 +28,8 @@ module bunip_ctrl_cosim (
         .trim_en  (inputs[6]),
         .trim_in  (inputs[7]),
         .out_on   (outputs[0]),
-        .trim     (outputs[7:1]),
-        .trim_out (outputs[8])
+        .trim     (outputs[6:1]),
+        .trim_out (outputs[7])
     );
 
 endmodule

@@ -2,12 +2,12 @@
 * bunip_taps.spice          level divider, trip and release taps, trim
 * ============================================================================
 
-* unit strips
-* Every piece of the divider is a string of one unit strip, so both taps and
-* every trim step are ratios of unit counts, whatever the strip's head
-* resistance and its temperature coefficient. One unit is 1.03 kohm.
+* trim unit strips
+* Every trim segment is a string of one unit strip, so each step is a unit
+* of the same strip, whatever its head resistance. One unit is 2.07 kohm,
+* 1/120 of the fixed divider.
 .subckt bunip_taps_u1 A B VSS
-xr A B VSS sky130_fd_pr__res_high_po w=2 l=5.15  $ 290 units make the 300 kohm divider of 1 uA
+xr A B VSS sky130_fd_pr__res_high_po w=2 l=11.53  $ the fixed 120 units are 300 kohm less the reset code's 25
 .ends bunip_taps_u1
 
 .subckt bunip_taps_u2 A B VSS
@@ -35,32 +35,25 @@ xa A m VSS bunip_taps_u16
 xb m B VSS bunip_taps_u16
 .ends bunip_taps_u32
 
-.subckt bunip_taps_u64 A B VSS
-xa A m VSS bunip_taps_u32
-xb m B VSS bunip_taps_u32
-.ends bunip_taps_u64
-
-* trim segment
+* trim segment bypass
 * A set bit turns the bypass on and takes the segment out of the divider.
 * The bypass sits at VB + 0.25 to 0.3 V, where only a PMOS conducts, and its
-* on resistance adds to the divider. At 120 um it stays near 60 ohm, a
+* on resistance adds to the divider. At 60 um it stays near 120 ohm, a
 * sixteenth of a unit, at every corner.
 .subckt bunip_taps_seg A B VSS VDD BIT
 xmbn gate BIT VSS VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmbp gate BIT VDD VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xmsw A    gate B   VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8  as=34.8  pd=240.58 ps=240.58
+xmsw A    gate B   VDD sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 ad=17.4  as=17.4  pd=120.58 ps=120.58
 .ends bunip_taps_seg
 
-.subckt bunip_taps VDD VSS LEV VB DET TAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
+.subckt bunip_taps VDD VSS LEV VB DET TAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * trim section
-* Code c leaves 127 - c units in series above the fixed 240, so the taps
-* scale as 290 / (367 - c) against the reset code 77. Segments run from the
+* Code c leaves 63 - c units in series above the fixed 120, so the taps
+* scale as 145 / (183 - c) against the reset code 38. Segments run from the
 * largest at LEV down to the smallest.
-xs6   LEV n6  VSS bunip_taps_u64
-xsw6  LEV n6  VSS VDD TRIM6 bunip_taps_seg
-xs5   n6  n5  VSS bunip_taps_u32
-xsw5  n6  n5  VSS VDD TRIM5 bunip_taps_seg
+xs5   LEV n5  VSS bunip_taps_u32
+xsw5  LEV n5  VSS VDD TRIM5 bunip_taps_seg
 xs4   n5  n4  VSS bunip_taps_u16
 xsw4  n5  n4  VSS VDD TRIM4 bunip_taps_seg
 xs3   n4  n3  VSS bunip_taps_u8
@@ -72,23 +65,13 @@ xsw1  n2  n1  VSS VDD TRIM1 bunip_taps_seg
 xs0   n1  top VSS bunip_taps_u1
 xsw0  n1  top VSS VDD TRIM0 bunip_taps_seg
 
-* fixed divider, 93 + 23 + 124 units
-* At the reset code the trip tap sits at 124/290 and the release tap at
-* 147/290 of LEV over VB.
-xa64  top a1  VSS bunip_taps_u64
-xa16  a1  a2  VSS bunip_taps_u16
-xa8   a2  a3  VSS bunip_taps_u8
-xa4   a3  a4  VSS bunip_taps_u4
-xa1   a4  rel VSS bunip_taps_u1
-xb16  rel b1  VSS bunip_taps_u16
-xb4   b1  b2  VSS bunip_taps_u4
-xb2   b2  b3  VSS bunip_taps_u2
-xb1   b3  trip VSS bunip_taps_u1
-xc64  trip c1 VSS bunip_taps_u64
-xc32  c1  c2  VSS bunip_taps_u32
-xc16  c2  c3  VSS bunip_taps_u16
-xc8   c3  c4  VSS bunip_taps_u8
-xc4   c4  VB  VSS bunip_taps_u4
+* fixed divider, 46.6 + 11.3 + 62.1 units
+* One width and one unit length-to-resistance ratio, so each tap is a length
+* ratio of long strips. At the reset code the trip tap sits at 0.4281 and
+* the release tap at 0.5063 of LEV over VB.
+xrtop top  rel VSS sky130_fd_pr__res_high_po w=2 l=592.0  $ top of the fixed divider to release tap
+xrmid rel  trip VSS sky130_fd_pr__res_high_po w=2 l=143.2 $ release to trip tap
+xrbot trip VB VSS sky130_fd_pr__res_high_po w=2 l=789.1   $ trip tap, set from the trip bench at tt
 
 * tap select inverter
 xmip detb DET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt keeps the edge fast at 1.62 V

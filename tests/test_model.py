@@ -311,10 +311,10 @@ class RpDeck(unittest.TestCase):
         self.assertAlmostEqual(rows[-1][0], names["t_end"])
 
     def test_drive_follows_the_code(self):
-        text = (ROOT / "benches" / "rp.sp").read_text().replace(".param trim_code=77", ".param trim_code=45")
+        text = (ROOT / "benches" / "rp.sp").read_text().replace(".param trim_code=38", ".param trim_code=22")
         rows, names = model.rp_drive(text, 50.4e3, 0.3)
         at = {round(time, 9): rp for time, rp, _, _ in rows}
-        self.assertAlmostEqual(at[round(names["t_trip"], 9)] / (1.03 * 33.1e3 * 290 / 322), 1, delta=1e-6)
+        self.assertAlmostEqual(at[round(names["t_trip"], 9)] / (1.03 * 33.1e3 * 145 / 161), 1, delta=1e-6)
 
     def test_model_readings(self):
         names = {"t_trip": 1e-3, "t_release": 2e-3, "t_step": 3e-3, "t_back": 4e-3}
@@ -370,12 +370,12 @@ class ModelRuns(unittest.TestCase):
         self.assertAlmostEqual(rp * 1e6 / (rp + 1e6) / rp_eff, 1, delta=0.005)
 
     def test_trim_code_scales_the_taps(self):
-        # code 45 leaves 322 units where the reset code leaves 290
+        # code 22 leaves 161 units where the reset code leaves 145
         drive = [(0, 50.4e3, 0.26, 0.3), (1e-3, 50.4e3, 0.26, 0.3), (41e-3, 50.4e3, 0.16, 0.3)]
         with tempfile.TemporaryDirectory() as folder:
-            events = model.run_model(Path(folder), PLAIN, drive, trim_code=45)
+            events = model.run_model(Path(folder), PLAIN, drive, trim_code=22)
         found = model.edge(events, "det", True, 1, 1e-3)["amp_v"]
-        self.assertAlmostEqual(found / self.expected(0.43 * 0.3 * 290 / 322), 1, delta=0.002)
+        self.assertAlmostEqual(found / self.expected(0.43 * 0.3 * 145 / 161), 1, delta=0.002)
 
     def test_gain_where_it_is_used(self):
         # A gain of 0.9 below the trip amplitude raises the trip Rp by 1/0.9.

@@ -20,7 +20,7 @@ FAULTS = ROOT / "tests" / "faults"
 # `signoff sim signoff/bunip.toml model --corner tt` on the tree of this
 # landing (rectifier extracted, every other block from its schematic).
 PARAMETERS  = ROOT / "tests" / "cases" / "model" / "rp_parameters_tt.txt"
-TRANSISTORS = {"rp_on_kohm": 33.2, "rp_off_kohm": 40.215, "on_cycles": 4.2911, "off_cycles": 19.035}
+TRANSISTORS = {"rp_on_kohm": 33.221, "rp_off_kohm": 40.119, "on_cycles": 4.2911, "off_cycles": 18.935}
 
 # the model rows' aim
 AIM_PCT = 2.0

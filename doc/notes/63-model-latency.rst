@@ -23,9 +23,16 @@ phase it does not know. In the model bench run at tt with both changes the
 errors were +0.26% and +0.35% (switching Rp on and off), +2.33% (on latency)
 and +0.28% (off latency).
 
-The on latency therefore still misses the 2% aim at tt and stands in
-signoff/pending. The remaining error, 0.1 cycle, is below the spread that
-the ripple's unknown phase alone gives (0 to 0.5 cycle), so a closer figure
-needs the tank's phase at the step, which the envelope model does not carry.
-A third attempt, the ripple minima placed from the tank phase that the
-transistor run gives at the step, has not been made.
+Attempt 3: the model placed DET's rise at the first ripple minimum after
+the trough's crossing, from the tank's phase at the step, which a rising
+zero crossing of the tank in a transistor run gives (the rp deck run by
+ngspice at tt with the rectifier's schematic, zero crossing at 16.3995 ms,
+DET 4.288 cycles after the step). On the parameters of the model bench run
+above the model's on latency read 4.401 cycles, +2.6% against that run,
+where the mean wait of attempt 2 gave 4.391 cycles on the same parameters.
+The phase does not account for the remaining error, so attempt 3 was not
+kept.
+
+The on latency therefore still misses the 2% aim at tt after three recorded
+attempts and stands in signoff/pending with its best figure, +2.33% (attempt
+2). The remaining error is 0.1 cycle, or 5 us, of a 214 us latency.

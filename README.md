@@ -25,11 +25,11 @@ within the specification's 40 cycles. With IREF missing neither loop level
 can be made, and the loop current falls under 0.1 mA, which a receiving
 input reads as a broken wire.
 
-A 7-bit production trim on the tap divider scales both taps together, so
+A 6-bit production trim on the tap divider scales both taps together, so
 it moves the tank resistance at which the output switches over -21% to +21%
 while the hysteresis stays a ratio. A tester loads the code through a
 serial interface (TRIM_CLK, TRIM_EN, TRIM_IN, TRIM_OUT) into a register of
-the controller, whose reset code 77 gives the untrimmed channel, and a trim
+the controller, whose reset code 38 gives the untrimmed channel, and a trim
 search bench finds the code for a target switching resistance.
 
 ## 1. Block diagram
@@ -62,7 +62,7 @@ FB --+ |                   |                   |         |
 ```
 
 The trim pins TRIM_CLK, TRIM_EN and TRIM_IN enter bunip_ctrl, whose trim
-register drives the seven trim bits of bunip_taps (drawn in the comparator's
+register drives the six trim bits of bunip_taps (drawn in the comparator's
 box) and TRIM_OUT. Each block is one SPICE subcircuit in `spice/`, and
 `spice/bunip.spice` only connects them. The controller is `rtl/bunip_ctrl.sv`. `make ctrl` synthesises
 it with Yosys to sky130_fd_sc_hd cells and writes the gate netlist as SPICE.
