@@ -604,8 +604,8 @@ and the logic's checks. They are listed with the runs that now cover them.
      - moderate
      - The datasheet gives the switching Rp's dependence on LEV / IREF from
        runs, the tolerances that the rows assume (IREF and LEV exact), and
-       the release margin at the reset code (25%) and at code 127 (4.4%,
-       and no release at IREF 5% low).
+       the release margin at the reset code (25%) and at code 63 (4.6%,
+       and no release with the bench coil at IREF 5% low).
      - release_margin_top_code at tt; ``make rp-records``
    * - F7
      - The restart aid takes 0.42% off the amplitude while DET is high, so

@@ -322,16 +322,18 @@ tests of the project's own scripts (one of which runs `make channel` and
 configuration side by side (`scripts/check.sh`), and prints their logs and
 `signoff/pending` once all have ended. The cores are split between the
 configurations: three for `signoff/bunip.toml`, four for
-`signoff/bunip_safe.toml` and one for `signoff/bunip_rect.toml`, set by
-`CHECK_JOBS_BUNIP` and `CHECK_JOBS_SAFE`. The logs stay in `build/check/`. It
+`signoff/bunip_safe.toml`, one for `signoff/bunip_trim.toml` and one for
+`signoff/bunip_rect.toml`, set by `CHECK_JOBS_BUNIP`, `CHECK_JOBS_SAFE` and
+`CHECK_JOBS_TRIM`. The logs stay in `build/check/`. It
 is the command that CI (`.ci/run`) runs.
 
-The three configurations are listed below.
+The four configurations are listed below.
 
 | configuration | judges |
 |---------------|--------|
 | `signoff/bunip.toml` | every row of the specification, the model, the logic and its flow, and the trip and release ratios at every corner |
 | `signoff/bunip_safe.toml` | fail-safe behaviour: heavy targets, power-up, coil faults, missing and lost references, clock loss and reset glitches, the watchers' thresholds, and the controller as kit transistors |
+| `signoff/bunip_trim.toml` | the switching Rp on a slow Rp ramp, the trim divider's steps, range and switch share, the release margin at the top code, and the trim search |
 | `signoff/bunip_rect.toml` | DRC, LVS and extraction of the drawn rectifier, its DC error and its drawn coupling |
 
 The records that are too long for CI are make targets. Each runs one
@@ -343,6 +345,7 @@ changes the working tree.
 |--------|------|----------|
 | `make crossings` | each block's shortest bench at the four crossing corners of `signoff/crossings/bunip.toml` | `doc/crossings.rst` (tracked) |
 | `make mismatch` | the trip bench with 100 samples at tt and 30 at ss_cold | `doc/mismatch.rst` (tracked) |
+| `make rp-records` | the rp bench at tt at the reset code, at half the ramp rate, at IREF and LEV 5% low and high, and at codes 0 and 63 | `build/rp` only, quoted in the datasheet's section 5 |
 | `make model-records` | the model bench at tt, then the model alone on a slow target approach and on LEV from 200 to 400 mV | `doc/model_records.rst` (tracked) |
 | `make plots` | the plot benches of `signoff/plots/bunip.toml` (matplotlib and numpy in a virtual environment under `build/`) | `doc/plot_*.png` (tracked) |
 | `make characteristics` | nothing; it reads the values of the last `make check` | `doc/characteristics.rst` (tracked), the datasheet's table |
