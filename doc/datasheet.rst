@@ -345,7 +345,7 @@ trip tap lies nearest the target's ratio, runs the rp bench at that code and
 corrects by that run's error, at most three ramps in all. Each of its rp
 runs stops 0.2 ms after the trip ramp (``trip_only=1``), which is all that
 Rp_on needs. Its results at each corner are below, from the ``.ci/run`` in
-a clean clone of commit 67dcc3a on 25 December 2026 (rectifier extracted,
+a clean clone of commit 0d791a7 on 25 December 2026 (rectifier extracted,
 every other block from its schematic).
 
 The search took three simulations at every corner, the rp bench at the
