@@ -25,12 +25,12 @@ $(CTRL)/bunip_ctrl.json: rtl/bunip_ctrl.sv syn/bunip_ctrl.ys $(CTRL)/typical.lib
 
 $(CTRL)/bunip_ctrl.spice: $(CTRL)/bunip_ctrl.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
-	    --top bunip_ctrl --ports "clk rst_n det fault ref_ok trim_clk trim_en trim_in out_on trim trim_out VDD VSS"
+	    --top bunip_ctrl --ports "clk rst_n det fault ref_ok out_on VDD VSS"
 
 # the same gates under another name, for benches whose own bunip_ctrl wraps them
 $(CTRL)/bunip_ctrl_gates.spice: $(CTRL)/bunip_ctrl.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
-	    --top bunip_ctrl --name bunip_ctrl_gates --ports "clk rst_n det fault ref_ok trim_clk trim_en trim_in out_on trim trim_out VDD VSS"
+	    --top bunip_ctrl --name bunip_ctrl_gates --ports "clk rst_n det fault ref_ok out_on VDD VSS"
 
 # ngspice's vlnggen names the library after the first .v file and refuses
 # to run where an inputs.h lies, so it runs in a folder of its own.
@@ -151,33 +151,6 @@ $(MODEL_OUT)/tt.txt:
 	$(MODEL_TT) --out $(MODEL_OUT)/tt > $@.part 2>&1
 	mv $@.part $@
 
-# switching Rp at tt against IREF, LEV, the ramp's rate and the code extremes
-RP_OUT   ?= build/rp
-RP_RUNS  := reset half_rate iref_low iref_high lev_low lev_high code_0 code_63
-RP_LOGS  := $(RP_RUNS:%=$(RP_OUT)/%.txt)
-RP_SIM    = signoff sim signoff/bunip_trim.toml rp --corner tt -j 1
-RP_AT_reset     :=
-RP_AT_half_rate := --at ramp=10m
-RP_AT_iref_low  := --at iref_scale=0.95
-RP_AT_iref_high := --at iref_scale=1.05
-RP_AT_lev_low   := --at lev_scale=0.95
-RP_AT_lev_high  := --at lev_scale=1.05
-RP_AT_code_0    := --at trim_code=0
-RP_AT_code_63   := --at trim_code=63 --at t_start=3m
-
-.PHONY: rp-records rp-runs
-
-rp-records: ctrl gds
-	rm -rf $(RP_OUT)
-	$(MAKE) --no-print-directory -j $(RECORD_JOBS) rp-runs
-
-rp-runs: $(RP_LOGS)
-
-$(RP_OUT)/%.txt:
-	mkdir -p $(@D)
-	echo "$(strip $(RP_SIM) $(RP_AT_$*))" > $@
-	$(RP_SIM) $(RP_AT_$*) --out $(RP_OUT)/$* >> $@ 2>&1; echo "exit status $$?" >> $@
-
 # ----------------------------------------------------------------------------
 # Smallest case of ngspice's step control on the self-timed clock
 # ----------------------------------------------------------------------------
@@ -237,5 +210,4 @@ characteristics:
 	$(PYTHON) scripts/characteristics.py doc/characteristics.rst --label "$(RUN_LABEL)" \
 	    --run signoff/bunip.toml build/signoff/bunip/spec/values.csv \
 	    --run signoff/bunip_safe.toml build/signoff/bunip_safe/spec/values.csv \
-	    --run signoff/bunip_trim.toml build/signoff/bunip_trim/spec/values.csv \
 	    --run signoff/bunip_rect.toml build/signoff/bunip_rect/spec/values.csv

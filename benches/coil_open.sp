@@ -34,7 +34,7 @@ cp_vb vb    0  5p
 vloop 0 loop -1.0
 rloop loop out 10
 
-xdut vdd vddo 0 iref lev vb lc fb rst_n out 0 0 0 trim_out bunip
+xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 
 .control
 set num_threads=1

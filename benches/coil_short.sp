@@ -44,7 +44,7 @@ svdd   lc vdd ctl_vdd 0 coil_short
 vloop 0 loop -1.0
 rloop loop out 10
 
-xdut vdd vddo 0 iref lev vb lc fb rst_n out 0 0 0 trim_out bunip
+xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 
 .control
 set num_threads=1

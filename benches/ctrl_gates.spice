@@ -12,19 +12,17 @@
 * (0 wrong steps in 14 at 7), so the analog blocks keep the default.
 .options xtrtol=7
 
-.subckt bunip_ctrl clk rst_n det fault ref_ok trim_clk trim_en trim_in out_on
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim_out VDD VSS
+.subckt bunip_ctrl clk rst_n det fault ref_ok out_on VDD VSS
 
 * clock bridge
 aclk_in  [clk]   [clk_d]    clock_in
 aclk_out [clk_d] [clk_edge] clock_out
-cpin     clk     VSS        32f  $ CLK pins, 18 x 1.79 fF; the netlist now holds 33 clocked flops
+cpin     clk     VSS        32f  $ CLK pins of the 18 flops, 18 x 1.79 fF
 
 * supply sense
 vsense VDD vdd_logic 0
 
-xgates clk_edge rst_n det fault ref_ok trim_clk trim_en trim_in out_on
-+      trim0 trim1 trim2 trim3 trim4 trim5 trim_out vdd_logic VSS bunip_ctrl_gates
+xgates clk_edge rst_n det fault ref_ok out_on vdd_logic VSS bunip_ctrl_gates
 
 .model clock_in  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model clock_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)

@@ -16,33 +16,22 @@ module ctrl_reset_tb;
     localparam real LAST_NS    = RELEASE_NS + CHECKED_CYCLES * PERIOD_NS;
 
     // Every register of the controller starts unknown, as Icarus leaves it.
-    // Both clocks are held low and RST_N high until the reset edge, so no
-    // clock edge can define a flop before reset does. The trim clock stays
-    // stopped throughout, as it is in operation.
-    logic       clk      = 1'b0;
-    logic       rst_n    = 1'b1;
-    logic       det      = 1'b1;
-    logic       fault    = 1'b0;
-    logic       ref_ok   = 1'b1;
-    logic       trim_clk = 1'b0;
-    logic       trim_en  = 1'b0;
-    logic       trim_in  = 1'b0;
-    logic       out_on;
-    logic [5:0] trim;
-    logic       trim_out;
+    // The clock is held low and RST_N high until the reset edge, so no
+    // clock edge can define a flop before reset does.
+    logic clk   = 1'b0;
+    logic rst_n = 1'b1;
+    logic det   = 1'b1;
+    logic fault = 1'b0;
+    logic ref_ok = 1'b1;
+    logic out_on;
 
     bunip_ctrl dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .det      (det),
-        .fault    (fault),
-        .ref_ok   (ref_ok),
-        .trim_clk (trim_clk),
-        .trim_en  (trim_en),
-        .trim_in  (trim_in),
-        .out_on   (out_on),
-        .trim     (trim),
-        .trim_out (trim_out)
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .det    (det),
+        .fault  (fault),
+        .ref_ok (ref_ok),
+        .out_on (out_on)
     );
 
     // reset and clock
@@ -59,7 +48,7 @@ module ctrl_reset_tb;
         end
     end
 
-    // outputs on a 1 ns grid
+    // output on a 1 ns grid
     int  points   = 0;
     int  unknowns = 0;
     real first_unknown_ns = 0.0;
@@ -68,9 +57,7 @@ module ctrl_reset_tb;
         #(RESET_EDGE_NS + 1.0);
         while ($realtime <= LAST_NS) begin
             points++;
-            // Icarus 13 finds every concatenation unknown under $isunknown,
-            // so each output is tested on its own.
-            if ($isunknown(out_on) || $isunknown(trim) || $isunknown(trim_out)) begin
+            if ($isunknown(out_on)) begin
                 if (unknowns == 0)
                     first_unknown_ns = $realtime;
                 unknowns++;

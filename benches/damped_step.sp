@@ -33,7 +33,7 @@ vq    qstep 0  pwl(0 0 5m 0 5.003m 1)
 vloop 0 loop -1.0
 rloop loop out 10
 
-xdut vdd vddo 0 iref lev vb lc fb rst_n out 0 0 0 trim_out bunip
+xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 
 .control
 set num_threads=1

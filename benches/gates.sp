@@ -37,7 +37,7 @@ vq    qstep 0  pwl(0 0 3.8m 0 3.803m 1)
 vloop 0 loop -1.0
 rloop loop out 10
 
-xdut vdd vddo 0 iref lev vb lc fb rst_n out 0 0 0 trim_out bunip
+xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 
 .control
 set num_threads=1

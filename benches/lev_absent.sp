@@ -36,11 +36,11 @@ rloop loop out 10
 xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb     vb  0 20p
 xrefmon vdd 0 lev vb ibref refok bunip_refmon
-xtaps   vdd 0 lev vb det tap trim0 trim1 trim2 trim3 trim4 trim5 bunip_taps
+xtaps   vdd 0 lev vb det tap bunip_taps
 cp_lev  lev 0 5p
 xclk    vdd 0 clk ibclk bunip_clk
 xrstf   vdd 0 rst_n rst_nf bunip_rstf
-xctrl   clk rst_nf det fault refok 0 0 0 out_reg trim0 trim1 trim2 trim3 trim4 trim5 trim_out vdd 0 bunip_ctrl
+xctrl   clk rst_nf det fault refok out_reg vdd 0 bunip_ctrl
 xclkmon vdd 0 clk out_reg ibcmon out_on bunip_clkmon
 xout    vdd vddo 0 out out_on ibout bunip_out
 cw_ref  refok   0 30f

@@ -30,7 +30,7 @@ vq    qstep 0  pwl(0 0 4.5m 0 4.503m 1 6m 1 6.003m 0)
 vloop 0 loop -1.0
 rloop loop out 10
 
-xdut vdd vddo 0 iref lev vb lc fb rst_n out 0 0 0 trim_out bunip
+xdut vdd vddo 0 iref lev vb lc fb rst_n out bunip
 
 * tank voltage for the measures
 btank tank 0 v = v(lc) - v(vb)

@@ -30,7 +30,7 @@ cvb   vb    0     20p
 * level reference on top of VB, divider as its load
 vlev  levs  vb    pwl(0 0 100u 0.3 600u 0.3 1.6m {lev_low} 1.8m {lev_low} 2.8m 0.3 3m 0.3 3.00001m {lev_step})
 rlev  levs  lev   1k
-xtaps vdd 0 lev vb 0 tap 0 vdd vdd 0 0 vdd bunip_taps
+xtaps vdd 0 lev vb 0 tap bunip_taps
 
 * monitor, its supply read through vmon
 vmon  vdd   vddm  0

@@ -16,7 +16,7 @@ clc   lc    0    5p
 
 xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
-xtaps   vdd 0 lev vb det tap 0 vdd vdd 0 0 vdd bunip_taps
+xtaps   vdd 0 lev vb det tap bunip_taps
 xfilter 0 rect filt bunip_filter
 xcomp   vdd 0 filt repl det ibcomp bunip_comp
 cvb     vb  0  20p

@@ -16,7 +16,7 @@ xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon 
 xosc    vdd 0 lc fb vb det iosc ibosc bunip_osc
 xtank   lc fb vb 0 bench_tank
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
-xtaps   vdd 0 lev vb det tap 0 vdd vdd 0 0 vdd bunip_taps
+xtaps   vdd 0 lev vb det tap bunip_taps
 xfilter 0 rect filt bunip_filter
 xcomp   vdd 0 filt repl det ibcomp bunip_comp
 xguard  vdd 0 lc vb ibguard fault bunip_guard

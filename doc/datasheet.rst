@@ -18,10 +18,8 @@ synthesised controller, clocked by an on-chip RC oscillator, switch a
 mirrored loop current from 0.4 mA to 2 mA when a metal target damps the tank
 below two thirds of its undamped amplitude.
 
-The channel needs no external smoothing capacitor. A 6-bit production trim
-on the tap divider moves the switching point over -21% to +21% of the tank
-resistance at which it switches (section 5.2), and its reset code gives the
-untrimmed channel. Every bias is mirrored from one 10 uA reference current. An open coil, a coil shorted to
+The channel needs no external smoothing capacitor and no trim. Every bias is
+mirrored from one 10 uA reference current. An open coil, a coil shorted to
 either rail, a missing or lost level reference and a stopped logic clock
 turn the output on, the channel's safe state, and a reference or tank that
 comes up late at power-up gives no false output (section 8).
@@ -55,8 +53,7 @@ below.
    * - LEV
      - input
      - level reference, 300 mV above VB, read valid above 213 mV at worst
-       (section 8); the tap divider loads it with 300 kohm to VB at the
-       reset code (250 to 380 kohm over the trim codes)
+       (section 8); the tap divider loads it with about 1 Mohm to VB
    * - VB
      - output
      - tank cold end and rectifier reference, 0.93 to 1.02 V
@@ -74,19 +71,6 @@ below.
    * - OUT
      - output
      - loop current sink, 0.4 mA off and 2 mA on, 0.5 to 1.5 V compliance
-   * - TRIM_CLK
-     - input
-     - trim shift clock, rising edge, at most 1 MHz; tie to VSS when unused
-   * - TRIM_EN
-     - input
-     - trim shift enable, high while a code is shifted; tie to VSS when
-       unused
-   * - TRIM_IN
-     - input
-     - trim serial data, most significant bit first
-   * - TRIM_OUT
-     - output
-     - trim serial read-back, the code's most significant bit, CMOS at VDD
 
 3. Operating conditions
 =======================
@@ -187,195 +171,6 @@ chip's own load on LC. A target that lowers Rp_eff below about two thirds of
 its undamped value turns the output on, and the output turns off again once
 Rp_eff is back above about 0.8 of it.
 
-5.1 Switching resistance
-------------------------
-
-The output turns on when the tank's parallel resistance, coil loss and
-target together, falls to Rp_on and turns off when it rises again to
-Rp_off. Because the undamped amplitude is g (2/pi) I_OSC Rp_eff and the trip
-and release amplitudes are fixed fractions of LEV,
-
-    Rp_on = k_trip s(code) V_LEV / (g (2/pi) I_OSC),
-
-and likewise Rp_off with k_release, where I_OSC is mirrored from IREF, g is
-the oscillator's gain (1.01 to 1.03 at tt), and s(code) = 145 / (183 - code)
-is the trim's scale (section 5.2), 1 at the reset code. A switching distance
-is set by choosing the target's Rp at that distance, which for a given coil
-and target is a property of the sensing face, not of this chip. With the
-tank of the table above the rp bench, which ramps Rp through trip and back
-by 1.2% a ms with the real oscillator, read the figures below at tt
-(``make rp-records``, ``signoff sim signoff/bunip_trim.toml rp --corner tt``
-with the ``--at`` settings named, rectifier extracted, every other block
-from its schematic). The corners are rows of section 4.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Run at tt
-     - Rp_on
-     - Rp_off
-     - Undamped amplitude
-   * - IREF 10 uA, LEV 300 mV, reset code
-     - 33.22 kohm
-     - 40.12 kohm
-     - 297.3 mV
-   * - ramp at half the rate (``ramp=10m``)
-     - 33.34 kohm
-     - 39.96 kohm
-     - 297.3 mV
-   * - IREF 5% low (``iref_scale=0.95``)
-     - 35.03 kohm
-     - 42.28 kohm
-     - 282.8 mV
-   * - IREF 5% high (``iref_scale=1.05``)
-     - 31.60 kohm
-     - 38.16 kohm
-     - 311.8 mV
-   * - LEV 5% low (``lev_scale=0.95``)
-     - 31.56 kohm
-     - 38.04 kohm
-     - 296.7 mV
-   * - LEV 5% high (``lev_scale=1.05``)
-     - 34.90 kohm
-     - 42.23 kohm
-     - 297.8 mV
-
-The bench's ramp reads Rp_on 0.34% low and Rp_off 0.40% high against the
-run at half the rate, so against a static reading the bias is about twice
-that, by linear extrapolation in the rate. The switching resistance follows
-LEV / IREF to within 0.5%: 5% on IREF moves Rp_on by -4.9% and +5.4%, and 5%
-on LEV by +5.1% and -5.0%. The rows of section 4 hold at IREF = 10 uA and
-LEV = 300 mV exactly, so the user's tolerance on IREF and LEV adds directly
-to the switching resistance's spread, or is trimmed out with it. The
-undamped amplitude follows IREF alone (+4.9% and -4.9% for 5%), while the
-release level follows LEV, so at the reset code IREF may fall by about 20%
-before the undamped tank no longer releases the output (19% of margin was
-left at IREF 5% low). The ratio of the two switching resistances, which
-sets the hysteresis, moves by 0.4% at most between the runs at the bench's
-own rate.
-
-5.2 Production trim
--------------------
-
-The trim scales both taps of the level divider together, so the switching
-resistance moves and the hysteresis stays a ratio, while the oscillator and
-its amplitude are untouched. Above the fixed divider of 120 units (three
-long strips whose lengths set the taps) a code c leaves 63 - c unit strips
-of 2.07 kohm in series, in six binary-weighted segments that PMOS switches
-take out, so both taps scale by s(c) = 145 / (183 - c). Each switch adds
-about 120 ohm, a sixteenth of a unit, where it conducts. The figures below
-come from the taps bench at tt (``signoff sim signoff/bunip_trim.toml taps
---corner tt``) and the rp bench at tt (``make rp-records``); the corners are
-rows of section 4.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Figure
-     - Value
-     - Condition
-   * - code, reset value
-     - 6 bits, 38
-     - RST_N low
-   * - trip tap at code 0
-     - -20.7%
-     - against code 38
-   * - trip tap at code 63
-     - +20.7%
-     - against code 38
-   * - Rp_on and Rp_off at code 0
-     - -20.7% and -21.3%
-     - rp bench
-   * - Rp_on and Rp_off at code 63
-     - +20.8% and +21.6%
-     - rp bench, 3 ms start
-   * - step between adjacent codes
-     - 0.52 to 0.87%
-     - rising with the code
-   * - largest single switch
-     - 0.056 units
-     - of 2.07 kohm
-   * - spread of the release-to-trip tap ratio
-     - 0.0001%
-     - over the 64 codes
-
-At code 63 the release level lies 4.6% below the undamped amplitude of
-the reference tank (rp bench at tt, code 63 after a 3 ms start), against
-25% at the reset code. In the same set of runs the output released at code 63
-with IREF 5% low or LEV 5% high only once Rp had passed 51.3 kohm, above the
-bench coil's own 50.4 kohm, so it would not have released with that coil. The top codes are therefore meant
-for a tank whose undamped Rp lies well above its switching Rp. By the
-trim's law from the reset code's run, codes above 55 leave less than 10% of
-margin, and such a code must be checked against the application's undamped
-amplitude and IREF tolerance.
-
-The code is shifted in through four pins, as below. While TRIM_EN is high
-each rising edge of TRIM_CLK shifts TRIM_IN into the code's least
-significant bit and the code up by one, so six clocks load a code most
-significant bit first, and TRIM_OUT, the code's most significant bit,
-gives the old code out in the same order. Shifting a code round reads it
-back. While TRIM_EN is low the code holds whatever TRIM_CLK does. The code
-changes while it is shifted, so the output should be ignored until the
-sixth clock. RST_N low sets the code to 38, so the integrating chip must
-store the trimmed code (in fuses or memory) and load it after every reset.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
-
-   * - Timing
-     - Value
-     - Condition
-   * - TRIM_CLK frequency
-     - at most 1 MHz
-     - constraint of the logic's flow
-   * - TRIM_EN, TRIM_IN set-up and hold to TRIM_CLK rising
-     - 200 ns
-     - input delay of the flow's constraint
-   * - code after reset
-     - 38
-     - RST_N low at least 10 us
-
-The trim search (the trim bench, ``scripts/trim.py``) finds a code for a
-target 10% below the untrimmed Rp_on at each corner. It runs the rp bench at
-the reset code, sweeps the divider over all 64 codes, takes the code whose
-trip tap lies nearest the target's ratio, runs the rp bench at that code and
-corrects by that run's error, at most three ramps in all. Each of its rp
-runs stops 0.2 ms after the trip ramp (``trip_only=1``), which is all that
-Rp_on needs. Its results at each corner are below, from the ``.ci/run`` in
-a clean clone of commit 0d791a7 on 25 December 2026 (rectifier extracted,
-every other block from its schematic).
-
-The search took three simulations at every corner, the rp bench at the
-reset code, the tap sweep and one ramp at the chosen code.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Corner
-     - Untrimmed Rp_on
-     - Target
-     - Code
-     - Trimmed Rp_on
-   * - tt
-     - 33.221 kohm
-     - 29.899 kohm
-     - 22
-     - 29.918 kohm (+0.07%)
-   * - ss_cold
-     - 33.274 kohm
-     - 29.947 kohm
-     - 22
-     - 29.950 kohm (+0.01%)
-   * - ff_hot
-     - 33.304 kohm
-     - 29.974 kohm
-     - 22
-     - 29.995 kohm (+0.07%)
-
 6. Typical characteristics
 ==========================
 
@@ -449,10 +244,6 @@ bunip_rstf. Its registers are listed below.
    * - out_on
      - 1
      - output register, reset asynchronously to off
-   * - trim
-     - 6
-     - trim code, clocked by TRIM_CLK, reset asynchronously to 38
-       (section 5.2)
 
 After reset the output stays off while the references settle and the tank
 starts from rest. Blanking counts clock cycles only while REFOK is high, and
@@ -482,16 +273,10 @@ blanking, a coil fault from power-up and its clearing, a one-clock FAULT
 pulse after the minimum blanking, references valid late, never valid, and
 lost and restored with and without a target, at 28.7, 40 and 54.7 kHz) and a
 reset test in Icarus that counts unknown values of out_on on a 1 ns grid,
-both run by the ``logic`` bench. The bench also loads the trim register
-with two codes, reads them back, holds the code while TRIM_EN is low and
-returns it to 38 on reset, and its blanking checks fail at any blanking
-length other than 128 cycles. The kit's stock OpenROAD flow places and
-routes it on sky130hd with a 10 us clock constraint, a 1 MHz TRIM_CLK, a
-5% derate and the kit's Liberty nearest the product's slow and fast
-corners, ss at -40 C and 1.60 V and ff at 100 C and 1.95 V (``flow/``). Its
-setup slack is the period less the output delay and cannot fail, so its
-hold slack and violations carry the check. The figures of both are rows of
-section 4.
+both run by the ``logic`` bench. The kit's stock OpenROAD flow places and
+routes it on sky130hd with a 10 us clock constraint, a 5% derate and slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
+(``flow/``). The figures of both are rows of section 4.
 
 8. Fault behaviour
 ==================
@@ -749,15 +534,6 @@ offset, the clock and the two output levels. Every parameter is an input.
 The ``model`` bench extracts them from block simulations at each sign-off
 corner, runs the model and the transistor trip on the same amplitude sweep,
 and prints the difference of the trip amplitudes as the row model_agreement.
-Because that sweep forces the amplitude, the bench also runs the model on
-the rp bench's Rp drive with the amplitude free and compares its switching
-Rp and its DET latencies after a Q 13 step with the rp bench on transistors
-(rows model_rp_on, model_rp_off, model_on_latency and model_off_latency).
-For that figure the model fits the oscillator's gain at the trip and
-release Rp as well as at Q 40, takes the restart aid's share of the
-amplitude while DET is high, the comparator's delay in each direction, the
-mean wait for a ripple minimum before DET rises, and the trim code, which
-the sweep bench loads through the controller's serial interface.
 Records too long for CI (a slow target approach over one second, and the
 ratios over a level reference of 200 to 400 mV) are in
 ``doc/model_records.rst``, run on the parameters that the model bench took at
@@ -789,14 +565,5 @@ The following are estimated rather than simulated:
 - the ramp bias of the trip and release ratios (section 4).
 
 The gates bench, the model's parameters and the logic's flow ran at tt or at
-their own corners as section 4 states. The model holds REFOK high.
-
-The model's DET latency after a Q 13 step misses its 2% aim at tt and
-stands in ``signoff/pending`` (``doc/notes/63-model-latency.rst``). The
-flow's 20 ns clock transition and 20 fF out_on load are estimates, and with
-that transition the flow reports one maximum-slew violation at the clock
-buffer against the kit's 1.5 ns table limit, a figure that no row reads. The
-controller's d_cosim and gate stand-ins load CLK with 32 fF, the pins of 18
-flops, while the netlist now holds 33 flops on CLK. The trim's switching
-rows hold at the reset code at every corner, and the trim search runs at
-each corner without mismatch.
+their own corners as section 4 states. The model's oscillator does not hold
+the restart aid, and the model holds REFOK high.

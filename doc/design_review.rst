@@ -370,22 +370,6 @@ from the plan with its reason. None has had a review of its own yet.
        so the long project benches started last (F8,
        doc/notes/57-monitor-run-time.rst).
      - make check (scripts/check.sh)
-   * - bunip_taps has a 6-bit trim section of 63 equal res_high_po unit
-       strips in series above its fixed divider of 120 units, whose
-       segments PMOS bypasses take out. The reset code is 38, not 32.
-     - The trim must scale both taps together, and the divider's law of
-       1 / (183 - code) cannot give -20% to +20% of the switching Rp about
-       the middle code without the top code's release level lying above
-       the undamped amplitude (doc/notes/60-trim-reset-code.rst). Code 38
-       lies in the middle of the switching Rp range. A first cut of 367
-       unit strips made every bench that holds the taps about 1.6 times
-       slower (doc/notes/64-divider-node-count.rst).
-     - taps and rp benches, trim search (signoff/bunip_trim.toml)
-   * - The switching Rp, trim and trim search rows are in a third
-       configuration of the project's own, signoff/bunip_trim.toml.
-     - Its benches add about 2,000 core-seconds, which signoff/bunip.toml's
-       three cores could not carry within the CI time.
-     - make check (scripts/check.sh)
 
 5. Review of the signed-off channel
 ===================================
@@ -393,8 +377,7 @@ from the plan with its reason. None has had a review of its own yet.
 The signed-off channel was reviewed by running the README's commands from a
 fresh clone, measuring the layout and running copies of the decks on the
 cases below. The findings that this landing covers are listed with the runs
-that now cover them. E4 to E7 and E12 are covered in section 7, and E3, E8
-and E13 to E16 are not covered yet.
+that now cover them. E3 to E8 and E12 to E16 are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -480,8 +463,7 @@ The review of the landing that drew the rectifier whole and added the coil
 guard, the restart aid and the blanking timeout found the power-up and field
 faults below still ending in a false or undefined output, and a sign-off run
 of 53 minutes. The findings that this landing covers are listed with the
-runs that now cover them. F7 is covered in section 7, and F4 to F6 are not
-covered yet.
+runs that now cover them. F4 to F7 are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -569,89 +551,3 @@ changing state in one time step at reltol 1e-3, where the time points that
 ngspice accepted were not settled solutions of the kit's cells; the Sparse
 solver did not cure it, and the bench now runs at reltol 1e-4
 (doc/notes/58-gates-flop-flip.rst).
-
-7. Review of the switching distance and trim
-============================================
-
-The findings below, from the reviews of sections 5 and 6, concern the
-switching point in the customer's terms, its trim, the model's oscillator
-and the logic's checks. They are listed with the runs that now cover them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 30 22
-
-   * - Id
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - E4
-     - No transistor bench read the switching Rp, which the ratios implied
-       from a forced sine. IREF 10% high gave an undamped amplitude of
-       329.9 mV, so the switching Rp moved about 9% with IREF.
-     - moderate
-     - The rp bench ramps the tank's Rp through trip and back at 1.2% a ms
-       with the real oscillator and reads Rp_on and Rp_off. Its bias was
-       read from a run at half the rate, and its sensitivities to IREF and
-       LEV from runs at +-5% (``make rp-records``), all in the datasheet's
-       section 5.1.
-     - switching_rp_on_corners and switching_rp_off_corners at every corner
-       (signoff/bunip_trim.toml)
-   * - E12
-     - The amplitude follows IREF while the thresholds follow LEV, so IREF
-       20% low puts the undamped amplitude at the release level.
-     - moderate
-     - The datasheet gives the switching Rp's dependence on LEV / IREF from
-       runs, the tolerances that the rows assume (IREF and LEV exact), and
-       the release margin at the reset code (25%) and at code 63 (4.6%,
-       and no release with the bench coil at IREF 5% low).
-     - release_margin_top_code at tt; ``make rp-records``
-   * - F7
-     - The restart aid takes 0.42% off the amplitude while DET is high, so
-       the release Rp lies about 0.4% above what the forced-sine bench
-       implies, and the model's oscillator is fitted with DET low.
-     - minor
-     - The rp bench reads the release Rp with the restart aid acting. The
-       model bench fits the oscillator's gain at the trip and release Rp as
-       well as at Q 40, measures the restart aid's share with DET high
-       (0.52% at tt), and the model takes both.
-     - model_rp_on and model_rp_off at every corner
-   * - E5
-     - model_agreement feeds the model the forced amplitude, so a model with
-       g_osc x0.8, or I_OSC x0.5 with the tank capacitance x3, still agreed.
-     - moderate
-     - The model bench also runs the model on the rp bench's Rp drive, with
-       the amplitude free and the trim code loaded through the controller's
-       serial interface, against the rp bench on transistors, and prints the
-       switching Rp and DET latency errors. The comparator's delays and the
-       ripple minimum's wait were added to the model
-       (doc/notes/63-model-latency.rst).
-     - model_rp_on, model_rp_off, model_on_latency and model_off_latency at
-       every corner; tests/test_model_faults.py with the planted patches
-       07-model-gain-low and 08-model-current-half-tank-triple
-   * - E6
-     - The logic bench passed with BLANK_CYCLES at 131. The flow's setup
-       slack could not fail, its Liberty was not the nearest to the
-       product's corners, and the SDC had no clock transition or out_on
-       load.
-     - minor
-     - Every blanking check needs the designed cycle count to within a
-       quarter cycle and prints no time it did not see. The flow takes the
-       kit's ss -40 C 1.60 V and ff 100 C 1.95 V Liberty, and the SDC has a
-       20 ns clock transition and a 20 fF out_on load (both estimates) and
-       the trim interface's clock and delays. The setup figure is stated as
-       one that cannot fail.
-     - logic_bench (the bench failed 3 checks each with BLANK_CYCLES at 127
-       and 129, runs on copies of the tree); flow rows; tests/test_logic.py
-
-In the model bench run at tt during the design the errors were +0.26% and
-+0.35% on the switching Rp, +2.33% on the on latency (which stays in
-signoff/pending) and +0.28% on the off latency. Both planted model errors
-left the model's output on through the whole rp drive, because its undamped
-amplitude then stays under the release level, so the model bench could read
-no switching Rp and the rows fail. With the clock transition of 20 ns the
-flow reports one maximum-slew violation at the clock buffer's input against
-the kit's 1.5 ns limit, which no row reads (the flow's electrical_violations
-figure), because the clock's real edge has not been measured.
-

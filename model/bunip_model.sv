@@ -10,20 +10,11 @@ module bunip_model #(
     input  logic rst_n,
     input  logic fault,
     input  logic ref_ok,
-    input  logic trim_clk,
-    input  logic trim_en,
-    input  logic trim_in,
     input  real  rp_ohm,
     input  real  amp_force_v,
     input  real  v_lev,
     input  real  i_osc_a,
     input  real  g_osc,
-    input  real  osc_amp_v,
-    input  real  g_osc_trip,
-    input  real  osc_amp_trip_v,
-    input  real  g_osc_release,
-    input  real  osc_amp_release_v,
-    input  real  restart_loss,
     input  real  rp_chip_ohm,
     input  real  c_tank_f,
     input  real  f_tank_hz,
@@ -38,8 +29,6 @@ module bunip_model #(
     input  real  e_repl_trip_v,
     input  real  e_repl_release_v,
     input  real  v_comp_offset,
-    input  real  comp_rise_delay_s,
-    input  real  comp_fall_delay_s,
     input  real  f_clk_hz,
     input  real  i_off_a,
     input  real  i_on_a,
@@ -50,38 +39,10 @@ module bunip_model #(
     output logic det,
     output logic clk,
     output logic out_on,
-    output logic [5:0] trim,
-    output logic trim_out,
     output real  i_out_a
 );
 
     localparam real PI = 3.14159265358979;
-
-    // tap divider units
-    // Code c leaves 63 - c trim units above the fixed 120, and the tap
-    // ratios are measured at the reset code.
-    localparam real TAP_UNITS   = 120.0;
-    localparam real TRIM_UNITS  = 63.0;
-    localparam real RESET_UNITS = 145.0;
-
-    // oscillator gain against amplitude
-    // Linear between the gains fitted at the trip, release and Q 40
-    // amplitudes, held flat outside them. Without the two lower fits the
-    // Q 40 gain holds everywhere.
-    function automatic real osc_gain(input real amplitude);
-        if (osc_amp_trip_v <= 0.0 || osc_amp_release_v <= osc_amp_trip_v || osc_amp_v <= osc_amp_release_v)
-            return g_osc;
-        else if (amplitude <= osc_amp_trip_v)
-            return g_osc_trip;
-        else if (amplitude <= osc_amp_release_v)
-            return g_osc_trip + (g_osc_release - g_osc_trip) * (amplitude - osc_amp_trip_v)
-                   / (osc_amp_release_v - osc_amp_trip_v);
-        else if (amplitude <= osc_amp_v)
-            return g_osc_release + (g_osc - g_osc_release) * (amplitude - osc_amp_release_v)
-                   / (osc_amp_v - osc_amp_release_v);
-        else
-            return g_osc;
-    endfunction
 
     // rectifier error against amplitude
     // Linear between the four measured amplitudes, held flat outside them.
@@ -106,19 +67,15 @@ module bunip_model #(
         return 1.0 / $sqrt((1.0 + ratio1 * ratio1) * (1.0 + ratio2 * ratio2));
     endfunction
 
-    function automatic real trim_scale();
-        return RESET_UNITS / (TAP_UNITS + TRIM_UNITS - real'(trim));
-    endfunction
-
     function automatic real tap_threshold(input logic release_tap);
         if (release_tap)
-            return k_release * trim_scale() * v_lev + e_repl_release_v;
+            return k_release * v_lev + e_repl_release_v;
         else
-            return k_trip * trim_scale() * v_lev + e_repl_trip_v;
+            return k_trip * v_lev + e_repl_trip_v;
     endfunction
 
     // analog state
-    real mean_v, stage1_v, pending_s;
+    real mean_v, stage1_v;
 
     // One step of every equation. The tank envelope and both filter poles
     // advance by the exact solution of their first-order equations over the
@@ -128,13 +85,12 @@ module bunip_model #(
 
         // tank envelope
         // The envelope holds while the tank inputs are not yet set, so that
-        // a zero resistance at time 0 cannot leave it at NaN for good. The
-        // restart aid loads the tank while det is high.
+        // a zero resistance at time 0 cannot leave it at NaN for good.
         if (amp_force_v >= 0.0) begin
             amp_v = amp_force_v;
         end else if (rp_ohm > 0.0 && rp_chip_ohm > 0.0 && c_tank_f > 0.0) begin
             rp_eff     = rp_ohm * rp_chip_ohm / (rp_ohm + rp_chip_ohm);
-            amp_steady = osc_gain(amp_v) * (2.0 / PI) * i_osc_a * rp_eff * (det ? 1.0 - restart_loss : 1.0);
+            amp_steady = g_osc * (2.0 / PI) * i_osc_a * rp_eff;
             tau        = 2.0 * rp_eff * c_tank_f;
             amp_v      = amp_steady + (amp_v - amp_steady) * $exp(-step_s / tau);
         end
@@ -150,17 +106,7 @@ module bunip_model #(
         trough_v = level_v - 4.0 / (3.0 * PI) * amp_v * ripple_gain();
 
         // comparator and tap select
-        // A new decision must hold for the comparator's delay in its
-        // direction before det follows it. det rises only at a ripple
-        // minimum, which follows the trough's crossing by half the ripple
-        // period on average, a quarter of the tank period.
-        if ((trough_v < tap_threshold(det) + v_comp_offset) == det)
-            pending_s = 0.0;
-        else if (pending_s + step_s >= (det ? comp_fall_delay_s : comp_rise_delay_s + 0.25 / f_tank_hz)) begin
-            det       = !det;
-            pending_s = 0.0;
-        end else
-            pending_s = pending_s + step_s;
+        det         = trough_v < tap_threshold(det) + v_comp_offset;
         threshold_v = tap_threshold(det);
     endtask
 
@@ -169,7 +115,6 @@ module bunip_model #(
         stage1_v = 0.0;
         level_v  = 0.0;
         det      = 1'b0;
-        pending_s = 0.0;
         #0 advance(0.0);
         forever begin
             #(STEP_NS);
@@ -192,13 +137,8 @@ module bunip_model #(
         .rst_n  (rst_n),
         .det    (det),
         .fault  (fault),
-        .ref_ok   (ref_ok),
-        .trim_clk (trim_clk),
-        .trim_en  (trim_en),
-        .trim_in  (trim_in),
-        .out_on   (out_on),
-        .trim     (trim),
-        .trim_out (trim_out)
+        .ref_ok (ref_ok),
+        .out_on (out_on)
     );
 
     // output current

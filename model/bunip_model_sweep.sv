@@ -6,7 +6,7 @@
 
 module bunip_model_sweep;
 
-    localparam int  PARAMETER_COUNT = 28;
+    localparam int  PARAMETER_COUNT = 20;
     localparam int  DRIVE_ROWS      = 4096;
     localparam real STEP_NS         = 500.0;
 
@@ -17,13 +17,9 @@ module bunip_model_sweep;
     logic rst_n, fault, ref_ok;
     real  rp_ohm, amp_force_v, v_lev;
     real  i_osc_a, g_osc, rp_chip_ohm, c_tank_f, f_tank_hz;
-    real  osc_amp_v, g_osc_trip, osc_amp_trip_v, g_osc_release, osc_amp_release_v, restart_loss;
-    logic trim_clk, trim_en, trim_in, trim_out;
-    logic [5:0] trim;
     real  e_rect_100, e_rect_200, e_rect_300, e_rect_400;
     real  f_pole1_hz, f_pole2_hz;
     real  k_trip, k_release, e_repl_trip_v, e_repl_release_v, v_comp_offset;
-    real  comp_rise_delay_s, comp_fall_delay_s;
     real  f_clk_hz, i_off_a, i_on_a;
     real  amp_v, level_v, trough_v, threshold_v, i_out_a;
     logic det, clk, out_on;
@@ -51,12 +47,6 @@ module bunip_model_sweep;
             case (name)
                 "i_osc_a":          i_osc_a = value;
                 "g_osc":            g_osc = value;
-                "osc_amp_v":        osc_amp_v = value;
-                "g_osc_trip":       g_osc_trip = value;
-                "osc_amp_trip_v":   osc_amp_trip_v = value;
-                "g_osc_release":    g_osc_release = value;
-                "osc_amp_release_v": osc_amp_release_v = value;
-                "restart_loss":     restart_loss = value;
                 "rp_chip_ohm":      rp_chip_ohm = value;
                 "c_tank_f":         c_tank_f = value;
                 "f_tank_hz":        f_tank_hz = value;
@@ -71,8 +61,6 @@ module bunip_model_sweep;
                 "e_repl_trip_v":    e_repl_trip_v = value;
                 "e_repl_release_v": e_repl_release_v = value;
                 "v_comp_offset":    v_comp_offset = value;
-                "comp_rise_delay_s": comp_rise_delay_s = value;
-                "comp_fall_delay_s": comp_fall_delay_s = value;
                 "f_clk_hz":         f_clk_hz = value;
                 "i_off_a":          i_off_a = value;
                 "i_on_a":           i_on_a = value;
@@ -143,44 +131,19 @@ module bunip_model_sweep;
     always @(det)    report("det", det);
     always @(out_on) report("out_on", out_on);
 
-    // trim code through the controller's serial interface
-    // A +trim= code is shifted in, most significant bit first, while the
-    // reset code still holds, well before the first drive row that matters.
-    task automatic load_trim(input int code);
-        trim_en = 1'b1;
-        for (int bit_index = 5; bit_index >= 0; bit_index--) begin
-            trim_in = code[bit_index];
-            #(STEP_NS) trim_clk = 1'b1;
-            #(STEP_NS) trim_clk = 1'b0;
-        end
-        trim_en = 1'b0;
-        if (trim != 6'(code)) $fatal(1, "the trim register reads %0d after loading %0d", trim, code);
-    endtask
-
     initial begin
         reg [8*256:1] parameter_path, drive_path;
-        int           trim_code;
         if (!$value$plusargs("parameters=%s", parameter_path)) $fatal(1, "no +parameters= file");
         if (!$value$plusargs("drive=%s", drive_path)) $fatal(1, "no +drive= file");
         read_parameters(parameter_path);
         read_drive(drive_path);
 
         // reset released after the first microsecond, coil and references sound
-        // Reset falls after time 0, so that the trim register, whose clock
-        // does not run, sees the reset edge.
-        rst_n  = 1'b1;
+        rst_n  = 1'b0;
         fault  = 1'b0;
         ref_ok = 1'b1;
-        trim_clk = 1'b0;
-        trim_en  = 1'b0;
-        trim_in  = 1'b0;
         apply_drive(0.0);
-        #1 rst_n = 1'b0;
-        #999 rst_n = 1'b1;
-        if ($value$plusargs("trim=%d", trim_code)) begin
-            if (trim_code < 0 || trim_code > 63) $fatal(1, "trim code %0d is out of range", trim_code);
-            load_trim(trim_code);
-        end
+        #1000 rst_n = 1'b1;
 
         while ($realtime * 1e-9 < drive_time[drive_count - 1]) begin
             apply_drive($realtime * 1e-9);

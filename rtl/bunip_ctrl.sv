@@ -1,26 +1,19 @@
 // ============================================================================
-// bunip_ctrl.sv         output control: sync, blanking, debounce, trim
+// bunip_ctrl.sv         output control: sync, blanking, debounce
 // ============================================================================
 
 module bunip_ctrl #(
     parameter int BLANK_CYCLES    = 128,
     parameter int TIMEOUT_CYCLES  = 384,
     parameter int HOLD_CYCLES     = 4,
-    parameter int REF_WAIT_CYCLES = 1024,
-    parameter int TRIM_WIDTH      = 6,
-    parameter int TRIM_RESET      = 38
+    parameter int REF_WAIT_CYCLES = 1024
 ) (
-    input  logic                  clk,
-    input  logic                  rst_n,
-    input  logic                  det,
-    input  logic                  fault,
-    input  logic                  ref_ok,
-    input  logic                  trim_clk,
-    input  logic                  trim_en,
-    input  logic                  trim_in,
-    output logic                  out_on,
-    output logic [TRIM_WIDTH-1:0] trim,
-    output logic                  trim_out
+    input  logic clk,
+    input  logic rst_n,
+    input  logic det,
+    input  logic fault,
+    input  logic ref_ok,
+    output logic out_on
 );
 
     localparam int BLANK_WIDTH = $clog2(TIMEOUT_CYCLES);
@@ -133,18 +126,5 @@ module bunip_ctrl #(
         else
             out_on <= blank_done & det_held;
     end
-
-    // trim register
-    // The reset code 38 sets the tap divider's switching resistance in the
-    // middle of its -21% to +21% trim range, because the divider's law is
-    // 1 / (120 + 63 - code) units.
-    always_ff @(posedge trim_clk or negedge rst_n) begin
-        if (!rst_n)
-            trim <= TRIM_WIDTH'(TRIM_RESET);
-        else if (trim_en)
-            trim <= {trim[TRIM_WIDTH-2:0], trim_in};
-    end
-
-    assign trim_out = trim[TRIM_WIDTH-1];
 
 endmodule

@@ -18,7 +18,6 @@ jobs_of() {
     case $1 in
         bunip)      echo "${CHECK_JOBS_BUNIP:-3}" ;;
         bunip_safe) echo "${CHECK_JOBS_SAFE:-4}" ;;
-        bunip_trim) echo "${CHECK_JOBS_TRIM:-1}" ;;
         *)          echo 1 ;;
     esac
 }

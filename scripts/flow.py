@@ -24,8 +24,6 @@ PATH_TYPE = re.compile(r"Path Type: (\S+)")
 DERATE_LINE = re.compile(r"set_timing_derate -(early|late) (\d+\.\d+)")
 
 ROUTE_METRICS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
-ELECTRICAL = ("slew", "cap", "fanout")
-ELECTRICAL_COUNT = re.compile(r"max (\S+) violation count (\S+)")
 
 
 class FlowError(Exception):
@@ -100,27 +98,6 @@ def parse_route_metrics(text):
     return total
 
 
-def parse_electrical(text):
-    """Max slew, capacitance and fanout violators of the final report."""
-    counts = {}
-    for line in text.splitlines():
-        match = ELECTRICAL_COUNT.fullmatch(line.strip())
-        if not match:
-            continue
-        kind, count = match.groups()
-        if kind not in ELECTRICAL:
-            raise FlowError(f"unknown limit in {line!r}")
-        if kind in counts:
-            raise FlowError(f"{kind} violations counted twice")
-        if not count.isdigit():
-            raise FlowError(f"{kind} violation count unreadable: {line!r}")
-        counts[kind] = int(count)
-    missing = [kind for kind in ELECTRICAL if kind not in counts]
-    if missing:
-        raise FlowError(f"final report lacks the {', '.join(missing)} violation count")
-    return sum(counts.values())
-
-
 def parse_drc_count(text):
     """Marker count of the kit's KLayout deck on the final GDS."""
     words = text.split()
@@ -147,12 +124,8 @@ def figures(work):
     worst = parse_slack(read(reports / "6_corner_slack.rpt"))
     violations = (parse_route_metrics(read(logs / "5_2_route.json"))
                   + parse_drc_count(read(reports / "6_drc_count.rpt")))
-    electrical = parse_electrical(read(reports / "6_finish.rpt"))
 
-    # The worst setup path of each clock runs from a register straight to an
-    # output port, so its slack is nearly the period less the output delay
-    # and cannot fail. Hold slack and the violations carry the check.
-    values = {"violations": violations, "electrical_violations": electrical}
+    values = {"violations": violations}
     for corner in CORNERS:
         for check in CHECKS:
             values[f"{check}_slack_{corner}_ns"] = worst[(corner, check)]

@@ -54,28 +54,8 @@ def convert(netlist, top, ports_of, port_order, name=None):
             return constants[bit]
         return names[bit]
 
-    # A bus port stands for its bits, least significant first. A port bit that
-    # an earlier port already carries (an output assigned from a register
-    # that also drives another output) gets its own name and a 0 V source.
-    ports, joins, taken = [], [], {}
-    for port in port_order:
-        entry = module["ports"].get(port)
-        if entry is None:
-            ports.append(port)
-            continue
-        bits = entry["bits"]
-        for index, bit in enumerate(bits):
-            label = port if len(bits) == 1 else f"{port}_{index}"
-            if bit in taken:
-                joins.append(f"v{label} {taken[bit]} {label} 0")
-            else:
-                taken[bit] = net(bit)
-                if taken[bit] != label:
-                    raise ValueError(f"port bit {label} is named {taken[bit]} in the netlist")
-            ports.append(label)
-
     name = name or top
-    lines = [f".subckt {name} {' '.join(ports)}", *joins]
+    lines = [f".subckt {name} {' '.join(port_order)}"]
     for number, (instance, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in ports_of:

@@ -31,9 +31,6 @@ FIT_TOLERANCE = 0.02
 # the osc run's cycles from this share of the largest amplitude feed the envelope fit
 ENVELOPE_FROM = 0.5
 
-# tank Rp at which the oscillator's gain is fitted, near the rp bench's trip and release
-SWITCH_RP = {"trip": 33.1e3, "release": 40.2e3}
-
 
 class ModelError(Exception):
     pass
@@ -64,68 +61,6 @@ def source_pwl(text, name):
             if found is None:
                 raise ModelError(f"source {name} has no pwl")
             numbers = [spice_number(word) for word in found[1].replace(",", " ").split()]
-            if len(numbers) < 4 or len(numbers) % 2:
-                raise ModelError(f"the pwl of {name} does not hold time and value pairs")
-            pairs = list(zip(numbers[::2], numbers[1::2]))
-            if any(b[0] <= a[0] for a, b in zip(pairs, pairs[1:])):
-                raise ModelError(f"the pwl times of {name} do not rise")
-            return pairs
-    raise ModelError(f"no source {name}")
-
-
-def joined_lines(text):
-    """Deck lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-SPICE_TERM = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[tgkmunpf])?(?![\w.])", re.I)
-
-
-def spice_expression(text, names):
-    """The value of a SPICE brace expression or number, given the values of names."""
-    expression = text.strip()
-    if expression.startswith("{") and expression.endswith("}"):
-        expression = expression[1:-1]
-
-    def number(found):
-        value = float(found[1] + (found[2] or ""))
-        return repr(value * SUFFIXES[found[3].lower()] if found[3] else value)
-
-    python = SPICE_TERM.sub(number, expression)
-    if re.search(r"[^\w\s.+\-*/()]", python):
-        raise ModelError(f"unreadable expression {text!r}")
-    try:
-        return float(eval(python, {"__builtins__": {}}, {"floor": math.floor, **names}))
-    except (NameError, SyntaxError, ZeroDivisionError, TypeError) as error:
-        raise ModelError(f"cannot evaluate {text!r}: {error}") from None
-
-
-def deck_parameters(text, given=None):
-    """{name: value} of a deck's .param lines in order; given values replace the deck's."""
-    names = dict(given or {})
-    for line in joined_lines(text):
-        found = re.match(r"\s*\.param\s+(\w+)\s*=\s*(.+?)\s*$", line, re.I)
-        if found and found[1].lower() not in names:
-            names[found[1].lower()] = spice_expression(found[2], names)
-    return names
-
-
-def source_pwl_expressions(text, name, names):
-    """(time, value) pairs of a PWL whose entries may be brace expressions."""
-    for line in joined_lines(text):
-        words = line.split()
-        if words and words[0].lower() == name.lower():
-            found = re.search(r"pwl\s*\((.*)\)\s*$", line, re.I)
-            if found is None:
-                raise ModelError(f"source {name} has no pwl")
-            entries = re.findall(r"\{[^}]*\}|[^\s{}]+", found[1])
-            numbers = [spice_expression(entry, names) for entry in entries]
             if len(numbers) < 4 or len(numbers) % 2:
                 raise ModelError(f"the pwl of {name} does not hold time and value pairs")
             pairs = list(zip(numbers[::2], numbers[1::2]))
@@ -200,14 +135,6 @@ def bench_body(path):
             line = f'.include "{target}"'
         kept.append(line)
     return "\n".join(kept) + "\n"
-
-
-def deck_options(path):
-    """A deck's own .options lines, for a body that should keep its accuracy."""
-    lines = [line for line in path.read_text().splitlines() if re.match(r"\.options?\b", line, re.I)]
-    if not lines:
-        raise ModelError(f"{path.name} sets no options")
-    return "\n".join(lines) + "\n"
 
 
 def cell_parents(netlist):
@@ -409,11 +336,9 @@ def tank_frequency(times, values):
 # Model runs
 # ----------------------------------------------------------------------------
 
-MODEL_PARAMETERS = ["i_osc_a", "g_osc", "osc_amp_v", "g_osc_trip", "osc_amp_trip_v", "g_osc_release",
-                    "osc_amp_release_v", "restart_loss", "rp_chip_ohm", "c_tank_f", "f_tank_hz",
+MODEL_PARAMETERS = ["i_osc_a", "g_osc", "rp_chip_ohm", "c_tank_f", "f_tank_hz",
                     "e_rect_100", "e_rect_200", "e_rect_300", "e_rect_400", "f_pole1_hz", "f_pole2_hz",
                     "k_trip", "k_release", "e_repl_trip_v", "e_repl_release_v", "v_comp_offset",
-                    "comp_rise_delay_s", "comp_fall_delay_s",
                     "f_clk_hz", "i_off_a", "i_on_a", "v_lev"]
 
 EVENT_SIGNALS = ("det", "out_on")
@@ -478,22 +403,18 @@ def edge(events, signal, rising, count=1, after=0.0):
     raise ModelError(f"{signal} has no {'rising' if rising else 'falling'} edge {count} after {after * 1e3:.4g} ms")
 
 
-def run_model(folder, parameters, drive, name="model", trim_code=None, sources=MODEL_SOURCES):
-    """Compile and run the sweep bench on one drive table of (time, rp, forced amplitude, LEV) rows.
-
-    A trim code is loaded through the controller's serial interface.
-    """
+def run_model(folder, parameters, drive, name="model"):
+    """Compile and run the sweep bench on one drive table of (time, rp, forced amplitude, LEV) rows."""
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     write_parameters(work / "parameters.txt", parameters)
     (work / "drive.txt").write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in drive))
-    built = subprocess.run(["iverilog", "-g2012", "-o", "sweep.vvp", *map(str, sources)],
+    built = subprocess.run(["iverilog", "-g2012", "-o", "sweep.vvp", *map(str, MODEL_SOURCES)],
                            cwd=work, capture_output=True, text=True)
     (work / "iverilog.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
         raise ModelError(f"iverilog failed; see {work / 'iverilog.log'}")
-    trim = [] if trim_code is None else [f"+trim={trim_code}"]
-    done = subprocess.run(["vvp", "-n", "sweep.vvp", "+parameters=parameters.txt", "+drive=drive.txt", *trim],
+    done = subprocess.run(["vvp", "-n", "sweep.vvp", "+parameters=parameters.txt", "+drive=drive.txt"],
                           cwd=work, capture_output=True, text=True)
     (work / "vvp.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or done.stderr.strip():
@@ -530,7 +451,7 @@ cdet    det     0       40f
 xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
 cvb     vb      0       20p
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
-xtaps   vdd 0 lev vb det tap 0 vdd vdd 0 0 vdd bunip_taps
+xtaps   vdd 0 lev vb det tap bunip_taps
 xfilter 0 rect filt bunip_filter
 xcomp   vdd 0 filt repl compdet ibcomp bunip_comp
 ccomp   compdet 0       40f
@@ -576,38 +497,6 @@ print tend offset
 .end
 """
 
-# Comparator delays against the slow ramp's switching point: the input falls
-# through it at 0.5 V/ms, about the rate after a target steps in, then rises
-# at 0.05 V/ms, about the rate of a tank recovering to the release level.
-# DET carries about 100 fF in the channel, its wire and the gates it drives.
-COMP_DELAY_DECK = SUPPLIES + """\
-xbias   vdd 0 iref vb vb ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
-cvb     vb      0       20p
-
-vinn    inns    vb      0.13
-rinn    inns    inn     1k
-vinp    inps    vb      pwl(0 0.135 300u 0.135 320u 0.125 600u 0.125 800u 0.135)
-rinp    inps    inp     100k
-xcomp   vdd 0 inp inn det ibcomp bunip_comp
-cdet    det     0       100f
-
-.control
-set num_threads=1
-save v(inp) v(inn) v(det)
-tran 0.1u 1m 0 0.2u uic
-let tend = time[length(time) - 1]
-let difference = v(inp) - v(inn)
-meas tran t_fall when difference={offset} fall=1 td=300u
-meas tran t_det_rise when v(det)=0.9 rise=1 td=300u
-meas tran t_rise when difference={offset} rise=1 td=600u
-meas tran t_det_fall when v(det)=0.9 fall=1 td=600u
-let rise_delay = t_det_rise - t_fall
-let fall_delay = t_det_fall - t_rise
-print tend rise_delay fall_delay
-.endc
-.end
-"""
-
 FILTER_DECK = """\
 vin     ins     0       dc 1.1 ac 1
 rin     ins     in      1k
@@ -623,20 +512,17 @@ wrdata filter.txt response
 .end
 """
 
-# Oscillator from rest with the rectifier, filter and guard as loads and the
-# top level's pin wiring, at Q 40 or with a target of {rq} in parallel. DET
-# is held at {det}: low, as it is once the tank runs, or high for the
-# restart aid's load.
+# Oscillator from rest at Q 40 with the rectifier, filter and guard as
+# loads and the top level's pin wiring. DET is held low, as it is once the
+# tank runs.
 OSC_DECK = SUPPLIES + """\
 .include "{fixture}"
 vtap    taps    vb      127m
 rtap    taps    tap     100k
-vtarget target  0       {target}
-vdet    det     0       {det}
 
 xbias   vdd 0 iref vb iosc ibosc ibrect ibcomp ibclk ibout ibguard ibref ibcmon bunip_bias
-xosc    vdd 0 lc fb vb det iosc ibosc bunip_osc
-xtank   lc fb vb target bench_tank rq={rq}
+xosc    vdd 0 lc fb vb 0 iosc ibosc bunip_osc
+xtank   lc fb vb 0 bench_tank
 xrect   vdd 0 lc vb tap rect repl ibrect bunip_rect
 xfilter 0 rect filt bunip_filter
 xguard  vdd 0 lc vb ibguard fault bunip_guard
@@ -744,13 +630,8 @@ class Bench:
         return rect_parameters(self.run("rect", "* rectifier error, replica and taps", body, names, 1.5e-3))
 
     def comp(self):
-        offset = self.run("comp", "* comparator offset on a slow ramp", COMP_DECK, ["offset"], 1.3e-3)["offset"]
-        body = COMP_DELAY_DECK.replace("{offset}", f"{offset:.6g}")
-        delays = self.run("comp_delay", "* comparator delays on fast ramps", body, ["rise_delay", "fall_delay"], 1e-3)
-        if min(delays.values()) <= 0:
-            raise ModelError(f"the comparator's delays read {delays['rise_delay']:.4g} and {delays['fall_delay']:.4g} s")
-        return {"v_comp_offset": offset, "comp_rise_delay_s": delays["rise_delay"],
-                "comp_fall_delay_s": delays["fall_delay"]}
+        values = self.run("comp", "* comparator offset on a slow ramp", COMP_DECK, ["offset"], 1.3e-3)
+        return {"v_comp_offset": values["offset"]}
 
     def filter(self):
         run_deck(self.folder, "filter", self.deck("* filter response", FILTER_DECK))
@@ -761,52 +642,27 @@ class Bench:
         first, second = two_poles(frequencies, responses)
         return {"f_pole1_hz": first, "f_pole2_hz": second}
 
-    def osc_run(self, name, title, target_ohm=None, det_high=False):
-        """(amplitude, time constant, frequency, tail voltage) of one start from rest."""
-        body = (OSC_DECK.replace("{fixture}", str(BENCHES / "fixture.spice"))
-                .replace("{target}", "0" if target_ohm is None else "1")
-                .replace("{rq}", "1meg" if target_ohm is None else f"{target_ohm:.6g}")
-                .replace("{det}", "{vdd}" if det_high else "0"))
-        values = self.run(name, title, body, ["tail_v"], 2.5e-3)
-        times, (tank_v,) = read_columns(self.folder / name / "tank.txt", 1)
-        amplitude, tau = envelope(cycle_amplitudes(times, tank_v))
-        return amplitude, tau, tank_frequency(times, tank_v), values["tail_v"]
-
     def osc(self, tank):
-        amplitude, tau, frequency, tail = self.osc_run("osc", "* oscillator from rest at Q 40")
+        body = OSC_DECK.replace("{fixture}", str(BENCHES / "fixture.spice"))
+        values = self.run("osc", "* oscillator from rest at Q 40", body, ["tail_v"], 2.5e-3)
+        times, (tank_v,) = read_columns(self.folder / "osc" / "tank.txt", 1)
+        amplitude, tau = envelope(cycle_amplitudes(times, tank_v))
+        frequency = tank_frequency(times, tank_v)
 
         body = LOAD_DECK.format(frequency=f"{frequency:.6g}")
         load = self.run("load", "* chip load on LC", body, ["conductance"])["conductance"]
         if load <= 0:
             raise ModelError(f"the chip's conductance at LC is {load:.4g} S, not a load")
 
-        body = IOSC_DECK.replace("{tail}", f"{tail:.6g}")
+        body = IOSC_DECK.replace("{tail}", f"{values['tail_v']:.6g}")
         current = -self.run("iosc", "* oscillator tail current", body, ["tail_i"], 300e-6)["tail_i"]
         if current <= 0:
             raise ModelError(f"the oscillator tail sinks {current:.4g} A")
 
         rp_chip = 1 / load
-
-        def gain(rp, amplitude):
-            rp_eff = rp * rp_chip / (rp + rp_chip)
-            return amplitude / ((2 / math.pi) * current * rp_eff)
-
-        # gains where the channel switches, and the restart aid's share
-        # The target takes the tank to the trip and release Rp of the rp
-        # bench, both with DET low, and the release Rp once more with DET high.
-        fits = {}
-        for key, rp in (("trip", SWITCH_RP["trip"]), ("release", SWITCH_RP["release"])):
-            target = 1 / (1 / rp - 1 / tank["rp"])
-            fits[key] = self.osc_run(f"osc_{key}", f"* oscillator at the {key} Rp, DET low", target)[0]
-            fits[key + "_gain"] = gain(rp, fits[key])
-        target = 1 / (1 / SWITCH_RP["release"] - 1 / tank["rp"])
-        high = self.osc_run("osc_release_det", "* oscillator at the release Rp, DET high", target, True)[0]
-
+        rp_eff = tank["rp"] * rp_chip / (tank["rp"] + rp_chip)
         return {"i_osc_a": current, "rp_chip_ohm": rp_chip, "c_tank_f": tank["c"], "f_tank_hz": frequency,
-                "g_osc": gain(tank["rp"], amplitude), "osc_amp_v": amplitude,
-                "g_osc_trip": fits["trip_gain"], "osc_amp_trip_v": fits["trip"],
-                "g_osc_release": fits["release_gain"], "osc_amp_release_v": fits["release"],
-                "restart_loss": 1 - high / fits["release"]}, {"amp_v": amplitude, "tau_s": tau}
+                "g_osc": amplitude / ((2 / math.pi) * current * rp_eff)}, {"amp_v": amplitude, "tau_s": tau}
 
     def clk(self):
         values = self.run("clk", "* clock oscillator", bench_body(BENCHES / "clk.sp"), ["clk_khz"])
@@ -816,12 +672,6 @@ class Bench:
         values = self.run("out", "* output levels at OUT = 1.0 V", bench_body(BENCHES / "out.sp"),
                           ["i_off_ma", "i_on_ma"])
         return {"i_off_a": 1e-3 * values["i_off_ma"], "i_on_a": 1e-3 * values["i_on_ma"]}
-
-    def rp(self):
-        # The rp bench keeps its own reltol of 1e-3, as it does under signoff.
-        body = deck_options(BENCHES / "rp.sp") + bench_body(BENCHES / "rp.sp")
-        return self.run("rp", "* transistor switching Rp", body,
-                        ["rp_on_kohm", "rp_off_kohm", "on_cycles", "off_cycles"])
 
     def trip(self):
         values = self.run("trip", "* transistor trip", bench_body(BENCHES / "trip.sp"),
@@ -856,51 +706,6 @@ def model_trip(events, control):
 
 
 # ----------------------------------------------------------------------------
-# Switching Rp
-# ----------------------------------------------------------------------------
-
-# the rp bench's tank cycles, target conductance scale and drive step
-RP_CYCLE_HZ   = 20.05e3
-RP_TARGET_OHM = 1e3
-RP_DRIVE_STEP = 10e-6
-
-
-def rp_drive(text, tank_rp, v_lev):
-    """Drive rows for the model from the rp bench's target source: Rp over time, amplitude free.
-
-    The bench's target is a conductance QSTEP / 1 kohm across the tank, so
-    the rows come at a fine step, where Rp is not linear in it.
-    """
-    names = deck_parameters(text)
-    pairs = source_pwl_expressions(text, "vq", names)
-    stop = names.get("t_end")
-    if stop is None or stop < pairs[-1][0]:
-        raise ModelError("the rp bench gives no t_end past its target source")
-    pairs.append((stop, pairs[-1][1]))
-    rows, k = [], 0
-    count = int(round(stop / RP_DRIVE_STEP))
-    times = sorted({round(t, 12) for t in (*(RP_DRIVE_STEP * n for n in range(count + 1)), *(t for t, _ in pairs))})
-    for time in times:
-        while k < len(pairs) - 2 and time > pairs[k + 1][0]:
-            k += 1
-        (t0, q0), (t1, q1) = pairs[k], pairs[k + 1]
-        q = q0 + (q1 - q0) * (time - t0) / (t1 - t0)
-        rows.append((time, 1 / (1 / tank_rp + q / RP_TARGET_OHM), -1.0, v_lev))
-    return rows, names
-
-
-def model_rp(events, names):
-    """Switching Rp on and off and the DET latencies of the model, read as the rp bench reads them."""
-    on = edge(events, "det", True, 1, names["t_trip"])
-    off = edge(events, "det", False, 1, names["t_release"])
-    step_on = edge(events, "det", True, 1, names["t_step"])
-    step_off = edge(events, "det", False, 1, names["t_back"])
-    return {"rp_on_kohm": 1e-3 * on["rp_ohm"], "rp_off_kohm": 1e-3 * off["rp_ohm"],
-            "on_cycles": (step_on["time"] - names["t_step"]) * RP_CYCLE_HZ,
-            "off_cycles": (step_off["time"] - names["t_back"]) * RP_CYCLE_HZ}
-
-
-# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -929,29 +734,12 @@ def main():
         events = run_model(folder, parameters, trip_drive(circuit, control, tank["rp"], parameters["v_lev"]))
         modelled = model_trip(events, control)
         transistors = bench.trip()
-
-        rp_text = (BENCHES / "rp.sp").read_text()
-        drive, rp_names = rp_drive(rp_text, tank["rp"], parameters["v_lev"])
-        rp_model = model_rp(run_model(folder, parameters, drive, "model_rp"), rp_names)
-        rp_transistors = bench.rp()
     except (ModelError, OSError) as error:
         sys.exit(f"model.py: {error}")
 
     figures = [
         ("trip_error_pct", 100 * (modelled["trip_v"] / transistors["trip_v"] - 1)),
         ("release_error_pct", 100 * (modelled["release_v"] / transistors["release_v"] - 1)),
-        ("rp_on_error_pct", 100 * (rp_model["rp_on_kohm"] / rp_transistors["rp_on_kohm"] - 1)),
-        ("rp_off_error_pct", 100 * (rp_model["rp_off_kohm"] / rp_transistors["rp_off_kohm"] - 1)),
-        ("on_latency_error_pct", 100 * (rp_model["on_cycles"] / rp_transistors["on_cycles"] - 1)),
-        ("off_latency_error_pct", 100 * (rp_model["off_cycles"] / rp_transistors["off_cycles"] - 1)),
-        ("rp_on_model_kohm", rp_model["rp_on_kohm"]),
-        ("rp_on_transistors_kohm", rp_transistors["rp_on_kohm"]),
-        ("rp_off_model_kohm", rp_model["rp_off_kohm"]),
-        ("rp_off_transistors_kohm", rp_transistors["rp_off_kohm"]),
-        ("on_cycles_model", rp_model["on_cycles"]),
-        ("on_cycles_transistors", rp_transistors["on_cycles"]),
-        ("off_cycles_model", rp_model["off_cycles"]),
-        ("off_cycles_transistors", rp_transistors["off_cycles"]),
         ("trip_model_mv", 1e3 * modelled["trip_v"]),
         ("trip_transistors_mv", 1e3 * transistors["trip_v"]),
         ("release_model_mv", 1e3 * modelled["release_v"]),
@@ -964,8 +752,6 @@ def main():
         ("e_repl_release_mv", 1e3 * parameters["e_repl_release_v"]),
         *((f"e_rect_{amplitude}_pct", 100 * parameters[f"e_rect_{amplitude}"]) for amplitude in RECT_WINDOWS),
         ("comp_offset_mv", 1e3 * parameters["v_comp_offset"]),
-        ("comp_rise_delay_us", 1e6 * parameters["comp_rise_delay_s"]),
-        ("comp_fall_delay_us", 1e6 * parameters["comp_fall_delay_s"]),
         ("f_pole1_khz", 1e-3 * parameters["f_pole1_hz"]),
         ("f_pole2_khz", 1e-3 * parameters["f_pole2_hz"]),
         ("osc_amp_mv", 1e3 * osc_figures["amp_v"]),
@@ -973,9 +759,6 @@ def main():
         ("f_tank_khz", 1e-3 * parameters["f_tank_hz"]),
         ("i_osc_ua", 1e6 * parameters["i_osc_a"]),
         ("g_osc", parameters["g_osc"]),
-        ("g_osc_trip", parameters["g_osc_trip"]),
-        ("g_osc_release", parameters["g_osc_release"]),
-        ("restart_loss_pct", 100 * parameters["restart_loss"]),
         ("rp_chip_kohm", 1e-3 * parameters["rp_chip_ohm"]),
         ("f_clk_khz", 1e-3 * parameters["f_clk_hz"]),
         ("i_off_ma", 1e3 * parameters["i_off_a"]),

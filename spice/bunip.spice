@@ -15,18 +15,17 @@
 .include bunip_rstf.spice
 .include bunip_clkmon.spice
 
-.subckt bunip VDD VDDO VSS IREF LEV VB LC FB RST_N OUT TRIM_CLK TRIM_EN TRIM_IN TRIM_OUT
+.subckt bunip VDD VDDO VSS IREF LEV VB LC FB RST_N OUT
 
 xbias   VDD VSS IREF VB IOSC IBOSC IBRECT IBCOMP IBCLK IBOUT IBGUARD IBREF IBCMON bunip_bias
 xosc    VDD VSS LC FB VB DET IOSC IBOSC                          bunip_osc
 xrect   VDD VSS LC VB TAP RECT REPL IBRECT                       bunip_rect
-xtaps   VDD VSS LEV VB DET TAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 bunip_taps
+xtaps   VDD VSS LEV VB DET TAP                                   bunip_taps
 xfilter VSS RECT FILT                                            bunip_filter
 xcomp   VDD VSS FILT REPL DET IBCOMP                             bunip_comp
 xclk    VDD VSS CLK IBCLK                                        bunip_clk
 xrstf   VDD VSS RST_N RST_NF                                     bunip_rstf
-xctrl   CLK RST_NF DET FAULT REFOK TRIM_CLK TRIM_EN TRIM_IN OUT_REG
-+       TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM_OUT VDD VSS bunip_ctrl
+xctrl   CLK RST_NF DET FAULT REFOK OUT_REG VDD VSS               bunip_ctrl
 xclkmon VDD VSS CLK OUT_REG IBCMON OUT_ON                        bunip_clkmon
 xout    VDD VDDO VSS OUT OUT_ON IBOUT                            bunip_out
 xguard  VDD VSS LC VB IBGUARD FAULT                              bunip_guard
@@ -41,11 +40,5 @@ cw_reg   OUT_REG VSS 20f  $ wire estimate, logic to clock monitor
 cw_on    OUT_ON VSS 30f   $ wire estimate, clock monitor to output stage
 cw_fault FAULT  VSS 30f   $ wire estimate, guard to logic
 cw_ref   REFOK  VSS 30f   $ wire estimate, reference monitor to logic
-cw_trim5 TRIM5  VSS 20f   $ wire estimate, trim register to taps, each bit alike
-cw_trim4 TRIM4  VSS 20f
-cw_trim3 TRIM3  VSS 20f
-cw_trim2 TRIM2  VSS 20f
-cw_trim1 TRIM1  VSS 20f
-cw_trim0 TRIM0  VSS 20f
 
 .ends bunip

@@ -15,7 +15,6 @@ import flow  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SLACK = (CASES / "flow_corner_slack.rpt").read_text()
-FINISH = (CASES / "flow_finish.rpt").read_text()
 
 WORST = {("slow", "setup"): 7.25, ("slow", "hold"): 0.31,
          ("fast", "setup"): -0.125, ("fast", "hold"): 0.15}
@@ -60,10 +59,6 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(flow.parse_drc_count((CASES / "flow_drc_count.rpt").read_text()), 4)
         self.assertEqual(flow.parse_drc_count("0\n"), 0)
 
-    def test_electrical_violations(self):
-        # one slew, two capacitance and four fanout violators
-        self.assertEqual(flow.parse_electrical(FINISH), 7)
-
     def test_derate(self):
         self.assertEqual(flow.parse_derate((CASES / "flow_final.sdc").read_text()),
                          {"early": 0.95, "late": 1.05})
@@ -71,27 +66,21 @@ class KnownAnswer(unittest.TestCase):
     def test_figures_of_a_run(self):
         with tempfile.TemporaryDirectory() as folder:
             work = Path(folder)
-            layout = {"reports": ["flow_corner_slack.rpt", "flow_drc_count.rpt", "flow_finish.rpt"],
+            layout = {"reports": ["flow_corner_slack.rpt", "flow_drc_count.rpt"],
                       "logs": ["flow_route.json"], "results": ["flow_final.sdc"]}
             names = {"flow_corner_slack.rpt": "6_corner_slack.rpt", "flow_drc_count.rpt": "6_drc_count.rpt",
-                     "flow_finish.rpt": "6_finish.rpt", "flow_route.json": "5_2_route.json",
-                     "flow_final.sdc": "6_final.sdc"}
+                     "flow_route.json": "5_2_route.json", "flow_final.sdc": "6_final.sdc"}
             for kind, cases in layout.items():
                 target = work / kind / "sky130hd" / "bunip_ctrl" / "base"
                 target.mkdir(parents=True)
                 for case in cases:
                     shutil.copy(CASES / case, target / names[case])
             self.assertEqual(flow.figures(work), {
-                "violations": 9, "electrical_violations": 7,
+                "violations": 9,
                 "setup_slack_slow_ns": 7.25, "hold_slack_slow_ns": 0.31,
                 "setup_slack_fast_ns": -0.125, "hold_slack_fast_ns": 0.15})
 
-            reports = work / "reports" / "sky130hd" / "bunip_ctrl" / "base"
-            (reports / "6_finish.rpt").unlink()
-            with self.assertRaises(flow.FlowError):
-                flow.figures(work)
-            shutil.copy(CASES / "flow_finish.rpt", reports / "6_finish.rpt")
-            (reports / "6_drc_count.rpt").unlink()
+            (work / "reports" / "sky130hd" / "bunip_ctrl" / "base" / "6_drc_count.rpt").unlink()
             with self.assertRaises(flow.FlowError):
                 flow.figures(work)
 
@@ -129,14 +118,6 @@ class GarbledReport(unittest.TestCase):
         self.assertFails(flow.parse_route_metrics, '{"detailedroute__route__drc_errors": "0", '
                                                    '"detailedroute__antenna__violating__nets": 0}')
         self.assertFails(flow.parse_route_metrics, "[0, 0]")
-
-    def test_electrical_violations(self):
-        self.assertFails(flow.parse_electrical, "")
-        self.assertFails(flow.parse_electrical, FINISH.replace("max cap violation count 2\n", ""))
-        self.assertFails(flow.parse_electrical, FINISH.replace("count 4", "count four"))
-        self.assertFails(flow.parse_electrical, FINISH.replace("count 4", "count -4"))
-        self.assertFails(flow.parse_electrical, FINISH + "max slew violation count 0\n")
-        self.assertFails(flow.parse_electrical, FINISH.replace("max fanout", "max length"))
 
     def test_drc_count(self):
         self.assertFails(flow.parse_drc_count, "")

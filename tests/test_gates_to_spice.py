@@ -58,19 +58,6 @@ class Netlister(unittest.TestCase):
                                    "connections": {"CLK": [2], "D": [7], "RESET_B": ["1"], "Q": [6]}}})
         self.assertIn("xu0 a count_1 VDD VSS VSS VDD VDD count_0 sky130_fd_sc_hd__dfrtp_1", text)
 
-    def test_bus_port_and_shared_bit(self):
-        # a two-bit output bus, and an output that carries the bus's top bit
-        netlist = module({})
-        netlist["modules"]["top"]["ports"].update({"q": {"direction": "output", "bits": [6, 7]},
-                                                    "q_top": {"direction": "output", "bits": [7]}})
-        netlist["modules"]["top"]["netnames"].update({"q": {"bits": [6, 7]}, "q_top": {"bits": [7]}})
-        del netlist["modules"]["top"]["netnames"]["count"]
-        text = gates_to_spice.convert(netlist, "top", gates_to_spice.kit_ports(KIT),
-                                      ["a", "q", "q_top", "VDD", "VSS"])
-        lines = text.splitlines()
-        self.assertEqual(lines[0], ".subckt top a q_0 q_1 q_top VDD VSS")
-        self.assertEqual(lines[1], "vq_top q_1 q_top 0")
-
     def test_unknown_cell_fails(self):
         with self.assertRaises(ValueError):
             self.convert({"g": {"type": "sky130_fd_sc_hd__nokit_1", "connections": {}}})

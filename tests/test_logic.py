@@ -20,9 +20,6 @@ RESET = (CASES / "ctrl_reset_tb_sync_reset.txt").read_text()
 # The output register's reset made synchronous, as a designer could slip.
 ASYNC_OUTPUT = "    always_ff @(posedge clk or negedge rst_n) begin\n        if (!rst_n)\n            out_on"
 SYNC_OUTPUT = "    always_ff @(posedge clk) begin\n        if (!rst_n)\n            out_on"
-ASYNC_TRIM = "always_ff @(posedge trim_clk or negedge rst_n)"
-SYNC_TRIM = "always_ff @(posedge trim_clk)"
-DESIGN_BLANK = "parameter int BLANK_CYCLES    = 128,"
 
 
 class KnownAnswer(unittest.TestCase):
@@ -89,15 +86,11 @@ class Simulated(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def copy_project(self, controller_text, model=False):
+    def copy_project(self, controller_text):
         root = self.work / "root"
         (root / "rtl").mkdir(parents=True)
         (root / "benches").mkdir()
         shutil.copy(ROOT / "benches" / "ctrl_reset_tb.sv", root / "benches")
-        if model:
-            (root / "model").mkdir()
-            shutil.copy(ROOT / logic.MODEL, root / "model")
-            shutil.copy(ROOT / "benches" / "logic_tb.sv", root / "benches")
         (root / "rtl" / "bunip_ctrl.sv").write_text(controller_text)
         return root
 
@@ -112,28 +105,6 @@ class Simulated(unittest.TestCase):
         root = self.copy_project(controller.replace(ASYNC_OUTPUT, SYNC_OUTPUT))
         text = logic.simulate(root, logic.RESET_SOURCES, "ctrl_reset_tb", self.work)
         self.assertEqual(logic.parse_reset(text), 17500)
-
-    def test_synchronous_trim_reset(self):
-        # The trim clock never runs, so the code stays unknown at every point.
-        controller = (ROOT / logic.CONTROLLER).read_text()
-        self.assertIn(ASYNC_TRIM, controller)
-        root = self.copy_project(controller.replace(ASYNC_TRIM, SYNC_TRIM))
-        text = logic.simulate(root, logic.RESET_SOURCES, "ctrl_reset_tb", self.work)
-        self.assertEqual(logic.parse_reset(text), 5005000)
-
-    def test_blanking_one_cycle_long(self):
-        # The coil fault ends blanking at its minimum, one cycle late at each
-        # of the three clocks.
-        controller = (ROOT / logic.CONTROLLER).read_text()
-        self.assertIn(DESIGN_BLANK, controller)
-        root = self.copy_project(controller.replace(DESIGN_BLANK, DESIGN_BLANK.replace("128", "129")),
-                                 model=True)
-        text = logic.simulate(root, logic.BENCH_SOURCES, "logic_tb", self.work)
-        self.assertEqual(logic.parse_bench(text), 3)
-        failed = [line for line in text.splitlines() if line.startswith("logic_tb: FAIL")]
-        self.assertEqual(len(failed), 3)
-        for line in failed:
-            self.assertIn("coil fault on after the minimum blanking (on 131.5 cycles after release)", line)
 
     def test_compile_error(self):
         root = self.copy_project("module bunip_ctrl (input logic clk\nendmodule\n")

@@ -18,12 +18,10 @@ TRIP_CONTROL = model.control_block((ROOT / "benches" / "trip.sp").read_text())
 
 # parameters of a plain channel with no block errors
 PLAIN = {
-    "i_osc_a": 10e-6, "g_osc": 1.0, "osc_amp_v": 0.3, "g_osc_trip": 1.0, "osc_amp_trip_v": 0.0,
-    "g_osc_release": 1.0, "osc_amp_release_v": 0.0, "restart_loss": 0.0, "rp_chip_ohm": 1e6, "c_tank_f": 6.3e-9, "f_tank_hz": 20e3,
+    "i_osc_a": 10e-6, "g_osc": 1.0, "rp_chip_ohm": 1e6, "c_tank_f": 6.3e-9, "f_tank_hz": 20e3,
     "e_rect_100": 0.0, "e_rect_200": 0.0, "e_rect_300": 0.0, "e_rect_400": 0.0,
     "f_pole1_hz": 2e3, "f_pole2_hz": 6.5e3, "k_trip": 0.43, "k_release": 0.51,
     "e_repl_trip_v": 0.0, "e_repl_release_v": 0.0, "v_comp_offset": 0.0,
-    "comp_rise_delay_s": 0.0, "comp_fall_delay_s": 0.0,
     "f_clk_hz": 40e3, "i_off_a": 0.4e-3, "i_on_a": 2e-3, "v_lev": 0.3,
 }
 
@@ -259,79 +257,6 @@ class ModelOutput(unittest.TestCase):
                 model.read_parameters(path)
 
 
-class RpDeck(unittest.TestCase):
-    """The rp bench's parameters and target source, read as ngspice reads them."""
-
-    def test_expressions(self):
-        names = {"a": 2.0}
-        self.assertAlmostEqual(model.spice_expression("{33.1k * a}", names), 66.2e3)
-        self.assertAlmostEqual(model.spice_expression("{a + 0.1m}", names), 2.0001)
-        self.assertAlmostEqual(model.spice_expression("1meg", names), 1e6)
-        self.assertAlmostEqual(model.spice_expression("{floor(77 / 2) - 2 * floor(77 / 4)}", names), 0)
-        self.assertAlmostEqual(model.spice_expression("{1e-3 / a}", names), 5e-4)
-
-    def test_garbled_expression_fails(self):
-        for text in ("{a +}", "{b * 2}", "{__import__('os')}", "{a; 1}"):
-            with self.assertRaises(model.ModelError, msg=text):
-                model.spice_expression(text, {"a": 1.0})
-
-    def test_parameters_in_order_and_given_first(self):
-        text = ".param x=2k\n.param y={x * 3}\n.param z={y - x}\n"
-        self.assertEqual(model.deck_parameters(text), {"x": 2e3, "y": 6e3, "z": 4e3})
-        self.assertEqual(model.deck_parameters(text, {"x": 1.0})["z"], 2.0)
-
-    def test_pwl_with_continuations(self):
-        text = "vq q 0 pwl(0 0 {t1} 1\n+ {t1 + 1m} {v})\n"
-        pairs = model.source_pwl_expressions(text, "vq", {"t1": 2e-3, "v": 0.5})
-        self.assertEqual(len(pairs), 3)
-        self.assertAlmostEqual(pairs[2][0], 3e-3)
-        self.assertAlmostEqual(pairs[2][1], 0.5)
-        with self.assertRaises(model.ModelError):
-            model.source_pwl_expressions("vq q 0 pwl(0 0 {t1} 1 {t1})\n", "vq", {"t1": 1e-3})
-
-    def test_deck_options_kept(self):
-        self.assertEqual(model.deck_options(ROOT / "benches" / "rp.sp"), ".options reltol=1e-3 rshunt=1e12 klu\n")
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "bare.sp"
-            path.write_text("* bare\nr1 a 0 1k\n")
-            with self.assertRaises(model.ModelError):
-                model.deck_options(path)
-
-    def test_drive_from_the_rp_bench(self):
-        text = (ROOT / "benches" / "rp.sp").read_text()
-        rows, names = model.rp_drive(text, 50.4e3, 0.3)
-        at = {round(time, 9): rp for time, rp, _, _ in rows}
-        # undamped at the start, 1.03 of the trip guess when the ramp starts,
-        # 0.97 of it when it ends, Q 13 in parallel after the step
-        self.assertAlmostEqual(at[0.0], 50.4e3)
-        self.assertAlmostEqual(at[round(names["t_trip"], 9)] / (1.03 * 33.1e3), 1, delta=1e-6)
-        self.assertAlmostEqual(at[round(names["t_trip"] + names["ramp"], 9)] / (0.97 * 33.1e3), 1, delta=1e-6)
-        self.assertAlmostEqual(at[round(names["t_step"] + 0.5e-3, 9)], 1 / (1 / 50.4e3 + 1 / 16.4e3), delta=0.1)
-        self.assertTrue(all(row[2] < 0 for row in rows))
-        self.assertAlmostEqual(rows[-1][0], names["t_end"])
-
-    def test_drive_follows_the_code(self):
-        text = (ROOT / "benches" / "rp.sp").read_text().replace(".param trim_code=38", ".param trim_code=22")
-        rows, names = model.rp_drive(text, 50.4e3, 0.3)
-        at = {round(time, 9): rp for time, rp, _, _ in rows}
-        self.assertAlmostEqual(at[round(names["t_trip"], 9)] / (1.03 * 33.1e3 * 145 / 161), 1, delta=1e-6)
-
-    def test_model_readings(self):
-        names = {"t_trip": 1e-3, "t_release": 2e-3, "t_step": 3e-3, "t_back": 4e-3}
-        line = "{} {} {:.6e} 0.2 {:.6e} 0.3 0.1 0.1 0.1"
-        rows = [("det", 1, 0.5e-3, 50e3), ("det", 0, 0.8e-3, 50e3), ("det", 1, 1.5e-3, 33e3),
-                ("det", 0, 2.5e-3, 40e3), ("det", 1, 3.2e-3, 12e3), ("det", 0, 4.9e-3, 50e3)]
-        text = "\n".join(line.format(*row) for row in rows) + "\nend 5e-3\n"
-        readings = model.model_rp(model.read_events(text, "events"), names)
-        self.assertAlmostEqual(readings["rp_on_kohm"], 33.0)
-        self.assertAlmostEqual(readings["rp_off_kohm"], 40.0)
-        self.assertAlmostEqual(readings["on_cycles"], 0.2e-3 * 20.05e3)
-        self.assertAlmostEqual(readings["off_cycles"], 0.9e-3 * 20.05e3)
-        with self.assertRaises(model.ModelError):
-            model.model_rp(model.read_events("\n".join(line.format(*row) for row in rows[:4]) + "\nend 5e-3\n",
-                                             "events"), names)
-
-
 class ModelRuns(unittest.TestCase):
     """The model in Icarus on a slow forced sweep, against its own equations."""
 
@@ -368,38 +293,6 @@ class ModelRuns(unittest.TestCase):
         rp = model.edge(events, "det", True, 1, 5e-3)["rp_ohm"]
         rp_eff = self.expected(0.43 * 0.3) / ((2 / math.pi) * 10e-6)
         self.assertAlmostEqual(rp * 1e6 / (rp + 1e6) / rp_eff, 1, delta=0.005)
-
-    def test_trim_code_scales_the_taps(self):
-        # code 22 leaves 161 units where the reset code leaves 145
-        drive = [(0, 50.4e3, 0.26, 0.3), (1e-3, 50.4e3, 0.26, 0.3), (41e-3, 50.4e3, 0.16, 0.3)]
-        with tempfile.TemporaryDirectory() as folder:
-            events = model.run_model(Path(folder), PLAIN, drive, trim_code=22)
-        found = model.edge(events, "det", True, 1, 1e-3)["amp_v"]
-        self.assertAlmostEqual(found / self.expected(0.43 * 0.3 * 145 / 161), 1, delta=0.002)
-
-    def test_gain_where_it_is_used(self):
-        # A gain of 0.9 below the trip amplitude raises the trip Rp by 1/0.9.
-        changes = {"g_osc_trip": 0.9, "osc_amp_trip_v": 0.15, "g_osc_release": 0.95, "osc_amp_release_v": 0.25}
-        drive = [(0, 50.4e3, -1, 0.3), (5e-3, 50.4e3, -1, 0.3), (205e-3, 16.4e3, -1, 0.3)]
-        with tempfile.TemporaryDirectory() as folder:
-            events = model.run_model(Path(folder), PLAIN | changes, drive)
-        rp = model.edge(events, "det", True, 1, 5e-3)["rp_ohm"]
-        amplitude = self.expected(0.43 * 0.3)
-        gain = 0.9 + 0.05 * (amplitude - 0.15) / 0.1
-        rp_eff = amplitude / (gain * (2 / math.pi) * 10e-6)
-        self.assertAlmostEqual(rp * 1e6 / (rp + 1e6) / rp_eff, 1, delta=0.005)
-
-    def test_restart_loss_raises_the_release_rp(self):
-        # Rp falls through trip, then rises; with det high the amplitude is
-        # 5% low, so release needs 1/0.95 of the Rp.
-        drive = [(0, 50.4e3, -1, 0.3), (5e-3, 50.4e3, -1, 0.3), (105e-3, 25e3, -1, 0.3), (305e-3, 60e3, -1, 0.3)]
-        readings = []
-        for loss in (0.0, 0.05):
-            with tempfile.TemporaryDirectory() as folder:
-                events = model.run_model(Path(folder), PLAIN | {"restart_loss": loss}, drive)
-            readings.append(model.edge(events, "det", False, 1, 105e-3)["rp_ohm"])
-        effective = [rp * 1e6 / (rp + 1e6) for rp in readings]
-        self.assertAlmostEqual(effective[1] / effective[0], 1 / 0.95, delta=0.005)
 
 
 if __name__ == "__main__":

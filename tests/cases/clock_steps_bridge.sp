@@ -7,7 +7,7 @@ bunip clock steps: bunip_clk through the clock bridge into the gate netlist
 .include ../../benches/ctrl_gates.spice
 .include clock_steps.spice
 
-xctrl clk rst_n det 0 vdd 0 0 0 out_on t0 t1 t2 t3 t4 t5 tout vdd 0 bunip_ctrl
+xctrl clk rst_n det 0 vdd out_on vdd 0 bunip_ctrl
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ bunip clock steps: bunip_clk straight into the gate netlist
 .include ../../build/ctrl/bunip_ctrl_gates.spice
 .include clock_steps.spice
 
-xctrl clk rst_n det 0 vdd 0 0 0 out_on t0 t1 t2 t3 t4 t5 tout vdd 0 bunip_ctrl_gates
+xctrl clk rst_n det 0 vdd out_on vdd 0 bunip_ctrl_gates
 
 .control
 set num_threads=1

@@ -25,13 +25,6 @@ within the specification's 40 cycles. With IREF missing neither loop level
 can be made, and the loop current falls under 0.1 mA, which a receiving
 input reads as a broken wire.
 
-A 6-bit production trim on the tap divider scales both taps together, so
-it moves the tank resistance at which the output switches over -21% to +21%
-while the hysteresis stays a ratio. A tester loads the code through a
-serial interface (TRIM_CLK, TRIM_EN, TRIM_IN, TRIM_OUT) into a register of
-the controller, whose reset code 38 gives the untrimmed channel, and a trim
-search bench finds the code for a target switching resistance.
-
 ## 1. Block diagram
 
 ```
@@ -61,10 +54,8 @@ FB --+ |                   |                   |         |
                                                                   +--------------+        +-----------+
 ```
 
-The trim pins TRIM_CLK, TRIM_EN and TRIM_IN enter bunip_ctrl, whose trim
-register drives the six trim bits of bunip_taps (drawn in the comparator's
-box) and TRIM_OUT. Each block is one SPICE subcircuit in `spice/`, and
-`spice/bunip.spice` only connects them. The controller is `rtl/bunip_ctrl.sv`. `make ctrl` synthesises
+Each block is one SPICE subcircuit in `spice/`, and `spice/bunip.spice` only
+connects them. The controller is `rtl/bunip_ctrl.sv`. `make ctrl` synthesises
 it with Yosys to sky130_fd_sc_hd cells and writes the gate netlist as SPICE.
 The gates bench runs the whole channel with that netlist, its kit cells taken
 from their extracted layout, and CLK alone passed through an adc and a dac
@@ -205,13 +196,11 @@ The rows of `signoff/bunip_safe.toml`, all the project's own, are below.
 | coil guard's least margin from VB, IREF 10 and 5 uA | at least 20 mV | 73.5 and 57.6 mV | 51.5 to 90.0 mV | guard | schematic |
 | the same, least of 30 mismatch samples at tt | at least 20 mV | 61.9 and 42.6 mV | tt only | guard | schematic |
 
-The flow's slack is taken against a 10 us clock constraint and a 1 MHz
-TRIM_CLK, while the fastest logic clock over the corners and crossings has
-an 18.3 us period, so its setup slack cannot fail and its hold slack and
-violations carry the check. Its slow corner is the kit's ss Liberty at
--40 C and 1.60 V and its fast corner the ff Liberty at 100 C and 1.95 V, the
-files nearest the product's ss_cold and ff_hot corners, because the kit has
-no Liberty at 1.62 or 1.98 V.
+The flow's slack is taken against a 10 us clock constraint, while the
+fastest clock over the corners and crossings has an 18.3 us period. The
+flow's slow corner is the kit's ss Liberty at 100 C and 1.60 V and its fast
+corner the ff Liberty at -40 C and 1.95 V, because the kit has no Liberty at
+1.62 or 1.98 V.
 
 Other figures printed by the same run are given below.
 
@@ -322,18 +311,16 @@ tests of the project's own scripts (one of which runs `make channel` and
 configuration side by side (`scripts/check.sh`), and prints their logs and
 `signoff/pending` once all have ended. The cores are split between the
 configurations: three for `signoff/bunip.toml`, four for
-`signoff/bunip_safe.toml`, one for `signoff/bunip_trim.toml` and one for
-`signoff/bunip_rect.toml`, set by `CHECK_JOBS_BUNIP`, `CHECK_JOBS_SAFE` and
-`CHECK_JOBS_TRIM`. The logs stay in `build/check/`. It
+`signoff/bunip_safe.toml` and one for `signoff/bunip_rect.toml`, set by
+`CHECK_JOBS_BUNIP` and `CHECK_JOBS_SAFE`. The logs stay in `build/check/`. It
 is the command that CI (`.ci/run`) runs.
 
-The four configurations are listed below.
+The three configurations are listed below.
 
 | configuration | judges |
 |---------------|--------|
 | `signoff/bunip.toml` | every row of the specification, the model, the logic and its flow, and the trip and release ratios at every corner |
 | `signoff/bunip_safe.toml` | fail-safe behaviour: heavy targets, power-up, coil faults, missing and lost references, clock loss and reset glitches, the watchers' thresholds, and the controller as kit transistors |
-| `signoff/bunip_trim.toml` | the switching Rp on a slow Rp ramp, the trim divider's steps, range and switch share, the release margin at the top code, and the trim search |
 | `signoff/bunip_rect.toml` | DRC, LVS and extraction of the drawn rectifier, its DC error and its drawn coupling |
 
 The records that are too long for CI are make targets. Each runs one
@@ -345,7 +332,6 @@ changes the working tree.
 |--------|------|----------|
 | `make crossings` | each block's shortest bench at the four crossing corners of `signoff/crossings/bunip.toml` | `doc/crossings.rst` (tracked) |
 | `make mismatch` | the trip bench with 100 samples at tt and 30 at ss_cold | `doc/mismatch.rst` (tracked) |
-| `make rp-records` | the rp bench at tt at the reset code, at half the ramp rate, at IREF and LEV 5% low and high, and at codes 0 and 63 | `build/rp` only, quoted in the datasheet's section 5 |
 | `make model-records` | the model bench at tt, then the model alone on a slow target approach and on LEV from 200 to 400 mV | `doc/model_records.rst` (tracked) |
 | `make plots` | the plot benches of `signoff/plots/bunip.toml` (matplotlib and numpy in a virtual environment under `build/`) | `doc/plot_*.png` (tracked) |
 | `make characteristics` | nothing; it reads the values of the last `make check` | `doc/characteristics.rst` (tracked), the datasheet's table |
