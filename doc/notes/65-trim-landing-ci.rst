@@ -1,7 +1,7 @@
 The trim landing's clean-clone CI ran past its time
 ===================================================
 
-The trim landing (commits 843365c to f61a4d0 on the branch issue-17-trim)
+The trim landing (commits 843365c to bd23483 on the branch issue-17-trim)
 was run twice by ``.ci/run`` in a clean clone beside the project with an
 empty HOME on 8 cores.
 
@@ -24,7 +24,8 @@ nodes to every bench that holds the taps, and the fourth configuration and
 the model's new runs add work, so signoff/bunip.toml took 55 minutes on its
 three cores, the whole check 61 minutes and the gates bench more than 60.
 
-Main was therefore returned to the tree of c50f1d8, whose clean-clone CI
-had passed, and the landing waits on the branch for a shorter gates bench
+Main was therefore returned to the tree of c50f1d8 with this note (commit
+2241b62), whose clean-clone ``.ci/run`` passed from 11:21 to 12:07 UTC with
+SIGNOFF PASS on all three configurations, and the landing waits on the branch for a shorter gates bench
 (for example its target step nearer the end of blanking, or a longer time
 limit with the check's cores split again) and a check within 45 minutes.
