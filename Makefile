@@ -111,7 +111,9 @@ mismatch:
 
 # each block's shortest bench at the crossing corners, one folder a run
 CROSSING_CORNERS := ss_cold_rclow ff_hot_lv_rclow ff_hot_lv_rchigh ss_hot_lv_rchigh
-CROSSING_BENCHES := osc rect trip out stab clk damped_step refmon guard clkmon control
+# The reference monitor's crossings are corners of signoff/bunip_refmon.toml,
+# which CI runs.
+CROSSING_BENCHES := osc rect trip out stab clk damped_step guard clkmon control
 CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),\
                         $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS_OUT)/$(corner)/$(bench).txt))
 CROSSING_AT_rect  := --at amp_pk=100m
@@ -119,7 +121,7 @@ CROSSING_AT_out   := --at vout=0.5
 CROSSING_AT_guard := --at iref=10u
 
 # the fail-safe benches come from their own configuration
-CROSSING_SAFE := damped_step refmon guard clkmon control
+CROSSING_SAFE := damped_step guard clkmon control
 crossing_config = signoff/crossings/$(if $(filter $(1),$(CROSSING_SAFE)),bunip_safe,bunip).toml
 
 crossings: ctrl
@@ -210,4 +212,5 @@ characteristics:
 	$(PYTHON) scripts/characteristics.py doc/characteristics.rst --label "$(RUN_LABEL)" \
 	    --run signoff/bunip.toml build/signoff/bunip/spec/values.csv \
 	    --run signoff/bunip_safe.toml build/signoff/bunip_safe/spec/values.csv \
+	    --run signoff/bunip_refmon.toml build/signoff/bunip_refmon/spec/values.csv \
 	    --run signoff/bunip_rect.toml build/signoff/bunip_rect/spec/values.csv

@@ -48,12 +48,17 @@ below.
      - ground of the whole channel
    * - IREF
      - input
-     - 10 uA reference current sunk into the chip, read valid above 7.4 uA
-       at worst (section 8)
+     - 10 uA reference current sunk into the chip, read valid above 5.79
+       to 8.74 uA over the eight corners of the reference monitor's runs,
+       the highest at ss, 1.62 V, -40 C with low resistors and capacitors
+       (section 8); the threshold scales with LEV - VB, here 300 mV
    * - LEV
      - input
-     - level reference, 300 mV above VB, read valid above 213 mV at worst
-       (section 8); the tap divider loads it with about 1 Mohm to VB
+     - level reference, 300 mV above VB, read valid above 159.0 to
+       252.4 mV over the same eight corners at IREF 10 uA, the highest at
+       ff, 1.62 V, 105 C with high resistors and capacitors, over its
+       250 mV row (sections 8 and 11); the tap divider loads it with about
+       1 Mohm to VB
    * - VB
      - output
      - tank cold end and rectifier reference, 0.93 to 1.02 V
@@ -304,10 +309,11 @@ one. Four watchers feed it, and the table below lists their thresholds.
        and 100.0 mV); at IREF 5 uA the upper threshold falls to 57.6 mV
        (51.5 to 62.8 mV)
    * - bunip_refmon
-     - IREF below its threshold, or LEV less than its threshold above VB,
-       each with hysteresis
-     - IREF valid above 6.98 uA and invalid below 6.22 uA (ss_cold 7.44
-       and 6.62, ff_hot 6.67 and 5.95 uA); LEV valid 203.1 mV above VB and
+     - IREF times an on-chip res_high_po strip less than LEV above VB, or
+       LEV less than a threshold above VB that an IREF-derived current
+       sets across res_high_po, each with hysteresis
+     - IREF valid above 7.04 uA and invalid below 6.63 uA (ss_cold 6.59
+       and 6.21, ff_hot 7.68 and 7.23 uA); LEV valid 203.1 mV above VB and
        invalid below 181.2 mV (ss_cold 213.0 and 190.6, ff_hot 189.7 and
        169.2 mV); LEV stepped to VB flagged in 0.15 to 0.17 us
    * - bunip_clkmon
@@ -453,10 +459,64 @@ are listed below.
 All figures come from the benches of ``signoff/bunip_safe.toml`` in the
 sign-off run of section 4, with the rectifier extracted and every other
 block from its schematic; the controller runs as its RTL through d_cosim.
-The watchers' thresholds in the table above come from their own benches
-(guard, refmon, clkmon) in the same run, each block from its schematic. In
-30 mismatch samples at tt the guard's least margin from VB was 61.9 mV at
-IREF 10 uA and 42.6 mV at 5 uA (row guard_margin_mismatch, at least 20 mV).
+The watchers' thresholds in the table above come from their own benches in
+the same run, each block from its schematic, the guard's and the clock
+monitor's from ``signoff/bunip_safe.toml`` and the reference monitor's from
+``signoff/bunip_refmon.toml``. In 30 mismatch samples at tt the guard's
+least margin from VB was 61.9 mV at IREF 10 uA and 42.6 mV at 5 uA (row
+guard_margin_mismatch, at least 20 mV).
+
+The reference monitor's bench runs at five more corners, where resistors
+and transistors move apart, with the figures below (LEV 300 mV above VB for
+the IREF thresholds, IREF 10 uA for the LEV thresholds). The LEV threshold
+at ff_hot_lv_rchigh is over its 250 mV row and is listed in section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 14 11 11 11 11
+
+   * - Corner
+     - Process and resistors
+     - VDD, temperature
+     - IREF valid (uA)
+     - IREF invalid (uA)
+     - LEV valid (mV)
+     - LEV invalid (mV)
+   * - ss_cold_rclow
+     - ss, low
+     - 1.62 V, -40 C
+     - 8.74
+     - 8.25
+     - 159.0
+     - 142.3
+   * - ff_hot_lv_rclow
+     - ff, low
+     - 1.62 V, 105 C
+     - 7.71
+     - 7.26
+     - 188.7
+     - 168.7
+   * - ff_hot_lv_rchigh
+     - ff, high
+     - 1.62 V, 105 C
+     - 5.79
+     - 5.43
+     - 252.4
+     - 225.7
+   * - ss_hot_lv_rchigh
+     - ss, high
+     - 1.62 V, 105 C
+     - 5.93
+     - 5.56
+     - 240.3
+     - 215.3
+   * - ff_cold_hv_rclow
+     - ff, low
+     - 1.98 V, -40 C
+     - 8.49
+     - 8.00
+     - 170.2
+     - 151.5
 
 With IREF missing, neither loop level can be made, because both are
 mirrored from it, and the loop current falls under 0.1 mA, which a

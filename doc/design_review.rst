@@ -551,3 +551,25 @@ changing state in one time step at reltol 1e-3, where the time points that
 ngspice accepted were not settled solutions of the kit's cells; the Sparse
 solver did not cure it, and the bench now runs at reltol 1e-4
 (doc/notes/58-gates-flop-flip.rst).
+
+7. Crossing runs of the reference monitor
+=========================================
+
+The monitor's own bench at the crossing corners found the fault below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - IREF read valid at 10.19 uA (ss, 1.62 V, -40 C, low resistors) and
+       4.65 uA (ff, 1.62 V, 105 C, high).
+     - moderate
+     - IREF times res_high_po compared with LEV - VB
+       (doc/notes/66-refmon-iref-crossing.rst).
+     - signoff/bunip_refmon.toml, eight corners

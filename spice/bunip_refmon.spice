@@ -9,27 +9,59 @@
 * ----------------------------------------------------------------------------
 
 xpd   IBREF  IBREF  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ takes the 1 uA from bunip_bias
-xps   sense  IBREF  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ IREF / 20
+xps   sense  IBREF  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ IREF / 10
 xpn   nbias  IBREF  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 0.25 uA
 xnd   nbias  nbias  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpt   tbias  IBREF  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ IREF / 10 for the IREF comparator's tail
+xnb   tbias  tbias  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4    l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ same size as xnt2, 1:1
 
 * ----------------------------------------------------------------------------
-* IREF detector
+* IREF presence
 * ----------------------------------------------------------------------------
 
 * sense resistor
-* xnh shorts the lower piece while IREF is low, so the falling threshold
-* sits about 10% under the rising one.
-xrs   sense  shunt  VSS         sky130_fd_pr__res_high_po   w=0.35 l=1640 $ 1.64 Mohm, trips at 0.35 uA
-xrh   shunt  VSS    VSS         sky130_fd_pr__res_high_po   w=0.35 l=200  $ hysteresis
+* xnh shorts xrh while IREF reads low, for hysteresis.
+xrs   sense  shunt  VSS         sky130_fd_pr__res_high_po   w=0.35 l=2460 $ 2.46 Mohm, trips near IREF 2.5 uA
+xrh   shunt  VSS    VSS         sky130_fd_pr__res_high_po   w=0.35 l=300  $ hysteresis
 xnh   shunt  iokb   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * threshold device and its load
 * The load is a resistor rather than a mirror, so that detect is high with
-* no bias at all. xm1 runs near 0.7 uA a square, where its Vgs spread over
-* process and temperature follows that of res_high_po.
+* no bias at all, which holds the whole monitor invalid without IREF. This
+* threshold follows xm1's Vgs and spreads from about 2 to 3.6 uA, so the
+* IREF comparator below sets the valid range.
 xm1   detect sense  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.4  l=4    ad=0.41  as=0.41  pd=3.38  ps=3.38
 xrl   VDD    detect VSS         sky130_fd_pr__res_high_po   w=0.35 l=3900 $ 4 Mohm
+
+* ----------------------------------------------------------------------------
+* IREF comparator
+* ----------------------------------------------------------------------------
+
+* pair and tail
+* IREF reads valid once half the tail current drops more across xri1 and
+* xri2 than LEV stands above VB. The trip is a ratio of IREF x R to the
+* 300 mV of LEV, so it spreads with res_high_po's sheet alone, which no
+* Vgs can follow across resistor and transistor corners. The strips are
+* 1 um wide, where poly CD adds least. xni shorts xri2 while IREF reads
+* low, for hysteresis.
+* xmc and xmd each sit in an isolated p-well over deep n-well, tied to its
+* source, because the 0.3 V between their sources would otherwise add a
+* body-effect term with its own temperature and process drift.
+xnt2  tail2  tbias  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4    l=8    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 1 uA
+xmc   o3     LEV    slev2  slev2 sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ standard Vt, room for xp4 at ss, -40 C
+xmd   o4     VB     tail2  tail2 sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xri1  slev2  imid   VSS         sky130_fd_pr__res_high_po   w=1    l=2660 $ 0.86 Mohm, trips at IREF 7 uA
+xri2  imid   tail2  VSS         sky130_fd_pr__res_high_po   w=1    l=155  $ hysteresis
+xni   imid   iokb   tail2  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* mirror load
+* Wide and short, so that its Vsg leaves xmc in saturation at 1.62 V.
+xp4   o3     o3     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xp5   o4     o3     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* gain stage, z high while IREF is valid
+xp6   z      o4     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xn6   z      nbias  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 0.25 uA
 
 * ----------------------------------------------------------------------------
 * LEV comparator
@@ -62,14 +94,19 @@ xpy   y      iok    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.2
 * Logic
 * ----------------------------------------------------------------------------
 
-* The pull-ups that are off while REFOK is high (xpi2, xpa1, xpa2) are
-* standard-Vt, because short lvt devices leak near 0.5 uA each at ff, 105 C.
+* The pull-ups that are off while REFOK is high (xpi3, xpi4, xpa1, xpa2)
+* are standard-Vt, because short lvt devices leak near 0.5 uA each at ff,
+* 105 C.
 
-* detector inverters
-xpi1  iok    detect VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xni1  iok    detect VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xpi2  iokb   iok    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xni2  iokb   iok    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* presence inverter and IREF NAND
+xpi1  pok    detect VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xni1  pok    detect VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xpi3  iokb   pok    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpi4  iokb   z      VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xni3  iokb   pok    istack VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xni4  istack z      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpi2  iok    iokb   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xni2  iok    iokb   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * comparator inverter
 xpl   lok    y      VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
