@@ -617,6 +617,12 @@ flops change state in a single time step while its clock was low
 (``doc/notes/58-gates-flop-flip.rst``), so that bench runs at reltol 1e-4;
 the other whole-channel benches run at 1e-3 and hold no kit flops.
 
+The reference monitor reads LEV valid at 252.4 mV above VB at ff, 1.62 V,
+105 C with high resistors and capacitors, over its 250 mV row, and within
+the row at its seven other corners (section 8). Its threshold is an
+IREF-derived current across res_high_po, which is highest at that corner,
+plus a body-effect term. The row stands in ``signoff/pending``.
+
 The following are estimated rather than simulated:
 
 - the wire loads of every schematic block, and the wiring between the

@@ -40,7 +40,7 @@ xrl   VDD    detect VSS         sky130_fd_pr__res_high_po   w=0.35 l=3900 $ 4 Mo
 * pair and tail
 * IREF reads valid once half the tail current drops more across xri1 and
 * xri2 than LEV stands above VB. The trip is a ratio of IREF x R to the
-* 300 mV of LEV, so it spreads with res_high_po's sheet alone, which no
+* 300 mV of LEV - VB, so it spreads with res_high_po's sheet alone, which no
 * Vgs can follow across resistor and transistor corners. The strips are
 * 1 um wide, where poly CD adds least. xni shorts xri2 while IREF reads
 * low, for hysteresis.
@@ -62,6 +62,16 @@ xp5   o4     o3     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.1
 * gain stage, z high while IREF is valid
 xp6   z      o4     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xn6   z      nbias  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 0.25 uA
+
+* VB held low
+* A coil shorted to ground holds VB, and LEV with it, near ground, under the
+* pair's input range. vbl then rises and pulls o4 low, so that IREF reads
+* on the presence flag alone and the controller still takes the guard's
+* FAULT. VB is above 0.54 V once IREF passes 0.5 uA, so the override is
+* gone long before the presence flag can rise.
+xpv   vbl    IBREF  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 0.25 uA
+xnv   vbl    VB     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ lvt, trips at VB 0.33 to 0.50 V
+xnf   o4     vbl    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * LEV comparator

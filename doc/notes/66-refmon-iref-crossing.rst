@@ -41,7 +41,18 @@ Three designs were tried, each on the same DC sweep:
    set to 0.86 Mohm the sweep read 5.74 to 8.72 uA rising and at least
    5.43 uA falling.
 
-The third design is the monitor now. Its trip is a ratio of IREF times
+The first clean-clone CI run of the third design (commit ea5a6ed) failed
+coil_short_safe at tt, ss_cold and ff_hot. With LC shorted to ground from
+power-up, VB and LEV sit near ground, under the pair's input range, so the
+comparator read IREF invalid, REFOK stayed low and the controller ignored
+the guard's FAULT (loop current 0.404 mA at tt, FAULT high). The old
+detector never looked at VB. An lvt NMOS on VB against 0.25 uA now pulls
+the pair's output low while VB is under 0.33 to 0.50 V, so IREF then reads
+on the presence flag alone. VB is above 0.54 V once IREF passes 0.5 uA, so
+the override is gone long before the presence flag can rise at power-up
+(both from DC runs of the same scratch deck over the twelve combinations).
+
+The third design, with that override, is the monitor now. Its trip is a ratio of IREF times
 res_high_po to LEV - VB, so the IREF threshold scales with LEV, and a LEV
 far above 300 mV raises it. The refmon bench at the eight corners of
 signoff/bunip_refmon.toml read IREF valid at 5.79 to 8.74 uA and invalid at

@@ -130,10 +130,10 @@ are the project's own. ss_cold is ss, 1.62 V, -40 C and ff_hot is ff,
 | row | limit | tt | tt, ss_cold and ff_hot | bench | source |
 |-----|-------|----|------------------------|-------|--------|
 | oscillator starts from rest | 1 | 1 | 1 at every corner | osc | rect extracted |
-| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.1 mV | 298.5 to 299.1 mV | osc | rect extracted |
+| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.1 mV | 298.5 to 299.2 mV | osc | rect extracted |
 | output off, on after Q 13, off after Q 40 (tt) | 1 | 1 | tt only | channel | rect extracted |
-| cycles from the Q 13 step to on | 0 to 40 | 8.6 | 7.7 to 9.5 | channel | rect extracted |
-| cycles from the Q 40 step to off | 0 to 40 | 21.1 | 20.3 to 21.6 | channel | rect extracted |
+| cycles from the Q 13 step to on | 0 to 40 | 8.7 | 7.8 to 10.0 | channel | rect extracted |
+| cycles from the Q 40 step to off | 0 to 40 | 20.7 | 20.2 to 22.0 | channel | rect extracted |
 | rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.05 to 0.20 % | 0.04 to 0.30 % | rect | rect extracted |
 | rectifier DC error, whole drawn rectifier extracted | -3 to 3 % | 0.05 to 0.20 % | 0.04 to 0.30 % | rect | rect extracted |
 | trip amplitude sigma, 30 samples | at most 2 mV | 1.78 mV | tt only | trip | rect extracted |
@@ -144,7 +144,7 @@ are the project's own. ss_cold is ss, 1.62 V, -40 C and ff_hot is ff,
 | trip ratio drift, stretch | -1 to 1 % | | -0.04 to 0.11 % | drift | rect extracted |
 | loop current, off, OUT 0.5 to 1.5 V | 0.36 to 0.44 mA | | 0.402 to 0.407 mA | out | schematic |
 | loop current, on, OUT 0.5 to 1.5 V | 1.8 to 2.2 mA | | 2.01 to 2.03 mA | out | schematic |
-| core supply current | at most 120 uA | 75.1 uA | tt only | idd | rect extracted |
+| core supply current | at most 120 uA | 77.5 uA | tt only | idd | rect extracted |
 | phase margin, inverting amplifier | at least 45 deg | 55.2 deg | 47.8 to 62.5 deg | stab | rect extracted |
 | phase margin, follower | at least 45 deg | 69.0 deg | 52.9 to 87.0 deg | stab | rect extracted |
 | phase margin, replica follower | at least 45 deg | 63.4 deg | 47.4 to 79.9 deg | stab | rect extracted |
@@ -183,11 +183,6 @@ The rows of `signoff/bunip_safe.toml`, all the project's own, are below.
 | RST_N glitches of 5 ns, 50 ns and 0.5 us leave a held on level on | 1 | 1 | 1 at every corner | control | rect extracted |
 | a 10 us RST_N pulse resets the controller | 1 | 1 | 1 at every corner | control | rect extracted |
 | loop current with IREF lost | at most 100 uA | 5.7 uA | 4.5 to 7.0 uA | control | rect extracted |
-| IREF read valid, rising | 5.5 to 9 uA | 6.98 uA | 6.67 to 7.44 uA | refmon | schematic |
-| IREF read invalid, falling | at least 5 uA | 6.22 uA | 5.95 to 6.62 uA | refmon | schematic |
-| LEV read valid, rising | 150 to 250 mV | 203.1 mV | 189.7 to 213.0 mV | refmon | schematic |
-| LEV read invalid, falling | at least 120 mV | 181.2 mV | 169.2 to 190.6 mV | refmon | schematic |
-| LEV stepped to VB, flagged | at most 20 us | 0.16 us | 0.15 to 0.17 us | refmon | schematic |
 | clock held low, on level forced | 100 to 300 us | 178.0 us | 137.5 to 224.5 us | clkmon | schematic |
 | clock held high, on level forced | 100 to 300 us | 178.0 us | 137.5 to 224.5 us | clkmon | schematic |
 | clock running, on level forced | 0 | 0 | 0 at every corner | clkmon | schematic |
@@ -195,6 +190,19 @@ The rows of `signoff/bunip_safe.toml`, all the project's own, are below.
 | release after the clock's first edge | at most 50 us | 0.33 us | 0.32 to 0.35 us | clkmon | schematic |
 | coil guard's least margin from VB, IREF 10 and 5 uA | at least 20 mV | 73.5 and 57.6 mV | 51.5 to 90.0 mV | guard | schematic |
 | the same, least of 30 mismatch samples at tt | at least 20 mV | 61.9 and 42.6 mV | tt only | guard | schematic |
+
+The rows of `signoff/bunip_refmon.toml`, also the project's own, run at tt,
+ss_cold and ff_hot and at five crossings: ss at -40 C and ff and ss at 105 C,
+all at 1.62 V with the passives against the transistors, and ff at 1.98 V and
+-40 C with low passives. They are below, from the schematic.
+
+| row | limit | tt | eight corners | bench | source |
+|-----|-------|----|---------------|-------|--------|
+| IREF read valid, rising, LEV 300 mV above VB | 5.5 to 9 uA | 7.04 uA | 5.79 to 8.74 uA | refmon | schematic |
+| IREF read invalid, falling | at least 5 uA | 6.63 uA | 5.43 to 8.25 uA | refmon | schematic |
+| LEV read valid, rising, IREF 10 uA | 150 to 250 mV | 203.1 mV | 159.0 to 252.4 mV, over the row at ff, 1.62 V, 105 C, high passives (pending) | refmon | schematic |
+| LEV read invalid, falling | at least 120 mV | 181.2 mV | 142.3 to 225.7 mV | refmon | schematic |
+| LEV stepped to VB, flagged | at most 20 us | 0.16 us | 0.14 to 0.17 us | refmon | schematic |
 
 The flow's slack is taken against a 10 us clock constraint, while the
 fastest clock over the corners and crossings has an 18.3 us period. The
@@ -261,8 +269,9 @@ The crossings (ss at -40 C and ff and ss at 105 C, all at 1.62 V, with the
 passives against the transistors) are recorded in `doc/crossings.rst` from the
 schematic, every row met after the clock's charge switch was lengthened. They
 were run before the monitors were added and have not been run again; the
-reference monitor, clock monitor, reset filter and coil guard have no
-crossing record. The
+clock monitor, reset filter and coil guard have no crossing record. The
+reference monitor's rows run in CI at the four crossings and at ff, 1.98 V,
+-40 C with low resistors, as corners of `signoff/bunip_refmon.toml`. The
 stab bench was also run at the four crossings with the rectifier extracted
 (`signoff sim signoff/crossings/bunip.toml stab --corner ss_cold_rclow,ff_hot_lv_rclow,ff_hot_lv_rchigh,ss_hot_lv_rchigh --samples 0`),
 and its lowest margin was 47.7 deg (replica follower, ff, 1.62 V, 105 C,
@@ -311,16 +320,18 @@ tests of the project's own scripts (one of which runs `make channel` and
 configuration side by side (`scripts/check.sh`), and prints their logs and
 `signoff/pending` once all have ended. The cores are split between the
 configurations: three for `signoff/bunip.toml`, four for
-`signoff/bunip_safe.toml` and one for `signoff/bunip_rect.toml`, set by
+`signoff/bunip_safe.toml` and one each for `signoff/bunip_rect.toml` and
+`signoff/bunip_refmon.toml`, set by
 `CHECK_JOBS_BUNIP` and `CHECK_JOBS_SAFE`. The logs stay in `build/check/`. It
 is the command that CI (`.ci/run`) runs.
 
-The three configurations are listed below.
+The four configurations are listed below.
 
 | configuration | judges |
 |---------------|--------|
 | `signoff/bunip.toml` | every row of the specification, the model, the logic and its flow, and the trip and release ratios at every corner |
-| `signoff/bunip_safe.toml` | fail-safe behaviour: heavy targets, power-up, coil faults, missing and lost references, clock loss and reset glitches, the watchers' thresholds, and the controller as kit transistors |
+| `signoff/bunip_safe.toml` | fail-safe behaviour: heavy targets, power-up, coil faults, missing and lost references, clock loss and reset glitches, the coil guard's and the clock monitor's thresholds, and the controller as kit transistors |
+| `signoff/bunip_refmon.toml` | the reference monitor's thresholds at the three corners and five crossings |
 | `signoff/bunip_rect.toml` | DRC, LVS and extraction of the drawn rectifier, its DC error and its drawn coupling |
 
 The records that are too long for CI are make targets. Each runs one
