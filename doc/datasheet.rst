@@ -120,9 +120,14 @@ capacitors, 1.98 V, 105 C).
 The table below gives every row of the specification and of the project's
 own sign-off configuration, with its limit and the least, typical and
 greatest value over the corners, sweeps and samples of one sign-off run, the
-``.ci/run`` (``make check``) in a clean clone of commit 0cfc62e on 25 December
-2026. That run ended SIGNOFF PASS on all three configurations, and the table is
-written from its figures by ``scripts/characteristics.py``. The typical column is the tt value where the row has
+``.ci/run`` (``make check``) in a clean clone of commit c638f24 on 25 and 26
+December 2026. That run ended SIGNOFF PASS on ``signoff/bunip.toml``,
+``signoff/bunip_safe.toml`` and ``signoff/bunip_rect.toml``, and SIGNOFF OPEN
+on ``signoff/bunip_refmon.toml``, whose LEV threshold at one crossing corner
+is listed in section 11. The table is written from the run's figures by
+``scripts/characteristics.py``. The reference monitor's rows span the three
+sign-off corners and the five crossings of section 8, the other rows the
+three sign-off corners. The typical column is the tt value where the row has
 exactly one. In every bench the drawn rectifier, its five leaves and the wiring
 between them, is simulated from its extracted layout (capacitance only), and every other block from its
 schematic with junction areas and estimated wire loads, which the source
@@ -313,7 +318,7 @@ one. Four watchers feed it, and the table below lists their thresholds.
        LEV less than a threshold above VB that an IREF-derived current
        sets across res_high_po, each with hysteresis
      - IREF valid above 7.04 uA and invalid below 6.63 uA (ss_cold 6.59
-       and 6.21, ff_hot 7.68 and 7.23 uA); LEV valid 203.1 mV above VB and
+       and 6.20, ff_hot 7.68 and 7.23 uA); LEV valid 203.1 mV above VB and
        invalid below 181.2 mV (ss_cold 213.0 and 190.6, ff_hot 189.7 and
        169.2 mV); LEV stepped to VB flagged in 0.15 to 0.17 us
    * - bunip_clkmon
@@ -349,9 +354,9 @@ are listed below.
    * - IREF rising from 0 to 10 uA over 20 ms, Q 40 (iref_ramp)
      - off, no pulse (largest loop current, mA); REFOK high at IREF (uA)
      - no target
-     - 0.404; 6.79
-     - 0.403; 7.34
-     - 0.406; 6.52
+     - 0.404; 6.91
+     - 0.403; 6.48
+     - 0.406; 7.52
    * - the same over 1 ms (iref_ramp)
      - off, no pulse (largest loop current, mA)
      - no target
@@ -362,14 +367,14 @@ are listed below.
      - off through the reference wait, then on (ms after power-up)
      - target present
      - 24.6
-     - 30.1
-     - 19.8
+     - 30.0
+     - 19.9
    * - LEV lost while running, no target (lev_loss)
      - on (us after the loss), off again when LEV returns
      - target present
-     - 135.5
-     - 171.2
-     - 114.1
+     - 150.9
+     - 133.4
+     - 147.1
    * - LEV lost while running, target present (lev_loss)
      - stays on
      - target present
@@ -385,33 +390,33 @@ are listed below.
    * - LC shorted to ground from power-up (coil_short)
      - on after the minimum blanking; VDD current (uA)
      - target present
-     - 102.4
-     - 94.9
-     - 107.5
+     - 103.8
+     - 96.2
+     - 109.2
    * - LC shorted to ground while running (coil_short)
      - on (us after the short)
      - target present
-     - 139.7
-     - 175.7
-     - 135.8
+     - 129.2
+     - 194.0
+     - 104.0
    * - LC shorted to VDD while running (coil_short)
      - on (us after the short)
      - target present
-     - 159.8
-     - 206.7
-     - 110.2
+     - 153.0
+     - 194.0
+     - 101.3
    * - logic clock stopped low, no target (control)
      - on (us after the last edge)
      - target present
-     - 170.2
-     - 224.4
+     - 172.9
+     - 216.4
      - 137.4
    * - logic clock stopped high, no target (control)
      - on (us after the last edge)
      - target present
-     - 174.7
-     - 224.5
-     - 137.5
+     - 178.0
+     - 211.0
+     - 130.5
    * - logic clock stopped, target present (control)
      - stays on
      - target present
@@ -439,22 +444,22 @@ are listed below.
    * - tank at Q 3 from power-up (damped_rest)
      - on at the blanking timeout (ms after power-up)
      - target present
-     - 8.87
-     - 11.50
-     - 7.40
+     - 8.82
+     - 11.19
+     - 7.38
    * - step from Q 40 to Q 3 after blanking (damped_step)
      - on (tank cycles after the step)
      - target present
-     - 5.5
-     - 6.4
-     - 5.0
+     - 5.6
+     - 6.3
+     - 4.2
    * - Q 1 target for 1.5 ms, then Q 40 (recovery)
      - on; tank amplitude held (mV); off (tank cycles after the target
        leaves)
      - target present, then no target
      - 6.0; 25.7
-     - 6.6; 26.9
-     - 3.7; 25.4
+     - 6.6; 26.5
+     - 3.7; 25.2
 
 All figures come from the benches of ``signoff/bunip_safe.toml`` in the
 sign-off run of section 4, with the rectifier extracted and every other
@@ -526,7 +531,10 @@ does the clock monitor, which takes its ramp current from IREF too.
 With LC shorted to ground the coil holds VB at ground too. The block biases
 are cascoded from the VB buffer's own reference rather than from VB, so the
 clock, the comparator, the guard and the output stage keep running, and the
-VB buffer's source current is limited to about 50 uA. With LC shorted to VDD
+VB buffer's source current is limited to about 50 uA. The reference
+monitor's IREF comparator cannot compare LEV with VB held at ground, so it
+then reads IREF on a coarse presence flag alone, and REFOK stays high for
+the guard's FAULT to act (coil_short bench). With LC shorted to VDD
 the coil pulls VB up to VDD, which the guard's upper threshold flags.
 
 A heavy target (Q about 1) can stop the oscillation. While the output reads a
@@ -596,8 +604,8 @@ corner, runs the model and the transistor trip on the same amplitude sweep,
 and prints the difference of the trip amplitudes as the row model_agreement.
 Records too long for CI (a slow target approach over one second, and the
 ratios over a level reference of 200 to 400 mV) are in
-``doc/model_records.rst``, run on the parameters that the model bench took at
-tt in the sign-off run of section 4. On a slow approach the model turned
+``doc/model_records.rst``, run on the parameters that an earlier model bench
+run took at tt, which that file names. On a slow approach the model turned
 the output on at Rp = 33.1 kohm and off again at 39.5 kohm.
 
 11. Open items

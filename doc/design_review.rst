@@ -532,16 +532,18 @@ runs that now cover them. F4 to F7 are not covered yet.
        reset_glitch_held and reset_pulse (control bench); lev_absent and
        lev_loss rows, every corner
 
-The covering rows of F1, F2, F3 and E7 passed at every corner in the
-``.ci/run`` named in section 3 of the README (clean clone, rectifier
+The covering rows of F1, F2, F3 and E7 passed at tt, ss_cold and ff_hot in
+the ``.ci/run`` named in section 3 of the README (clean clone, rectifier
 extracted, every other block from its schematic), and the planted fault
 clkmon_stop_unwired was caught by clkmon_stuck_low there. In that run REFOK
-rose at 6.79 uA of a 20 ms IREF ramp at tt (6.52 to 7.34 uA over the
+rose at 6.91 uA of a 20 ms IREF ramp at tt (6.48 to 7.52 uA over the
 corners) with the loop current at most 0.406 mA; a lost LEV turned the
-output on within 114 to 171 us; LC shorted to VSS or VDD while running
-turned it on within 110 to 207 us; a stopped clock forced the on level
+output on within 133 to 151 us; LC shorted to VSS or VDD while running
+turned it on within 101 to 194 us; a stopped clock forced the on level
 within 137 to 225 us; the guard's least margin from VB was 51.5 mV over the
-corners and 42.6 mV over 30 samples at tt, both at IREF 5 uA.
+corners and 42.6 mV over 30 samples at tt, both at IREF 5 uA. The reference
+monitor's rows also run at five crossing corners (section 7), where its LEV
+threshold misses its row at one, listed in signoff/pending.
 
 Two clean-clone runs of this landing (commits bf55f8b and 6efdd7a) failed
 gates_step_on at tt: blanking ended after the target step, at 3.89 and

@@ -107,15 +107,22 @@ centroid with M1 and M2 and M3r with M1r. The pictures are
 ## 3. Results
 
 The tables below give the figures of one `.ci/run` (`make check`) in a clean
-clone of commit 0cfc62e beside the project, with an empty HOME, run on
-25 December 2026 from 05:28 to 06:05 UTC on 8 cores (37 minutes: the tests
-5.4 minutes, `signoff/bunip_rect.toml` 12.3, `signoff/bunip.toml` 36.4 and
-`signoff/bunip_safe.toml` 36.9, side by side). `signoff run` ended SIGNOFF
-PASS on `signoff/bunip.toml` (29 of 29 rows, all four planted faults
-caught), on `signoff/bunip_safe.toml` (29 of 29 rows, the planted clock
-monitor fault caught) and on `signoff/bunip_rect.toml` (DRC, LVS and
-extraction of the drawn rectifier, the rectifier row at every corner, the
-coupling row, the planted layout fault caught). The datasheet (`doc/datasheet.rst`) gives the same figures
+clone of commit c638f24 beside the project, with an empty HOME, run from
+22:59 UTC on 25 December 2026 to 00:04 UTC on 26 December on 8 cores
+(65 minutes: the tests 8.4 minutes, `signoff/bunip_refmon.toml` 1.7,
+`signoff/bunip_rect.toml` 14.2, `signoff/bunip.toml` 56.4 and
+`signoff/bunip_safe.toml` 64.3, side by side; the gates bench alone took
+57.5 minutes of its 60, against 31 in the run of 0cfc62e). The gates deck's
+first 1.5 ms, run outside CI side by side with the reference monitor before
+and after its IREF comparator, took 959 and 943 s, so the longer time is
+this machine's and not the monitor's. `signoff run` ended SIGNOFF PASS on
+`signoff/bunip.toml` (29 of 29 rows, all four planted faults caught), on
+`signoff/bunip_safe.toml` (24 of 24 rows, the planted clock monitor fault
+caught) and on `signoff/bunip_rect.toml` (DRC, LVS and extraction of the
+drawn rectifier, the rectifier row at every corner, the coupling row, the
+planted layout fault caught), and SIGNOFF OPEN on
+`signoff/bunip_refmon.toml` (4 of 5 rows, the fifth listed in
+`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives the same figures
 with their least, typical and greatest values. In every bench the drawn
 rectifier (its five leaves and the wiring between them) is simulated
 extracted (capacitance only) and every other block from its schematic with
@@ -130,10 +137,10 @@ are the project's own. ss_cold is ss, 1.62 V, -40 C and ff_hot is ff,
 | row | limit | tt | tt, ss_cold and ff_hot | bench | source |
 |-----|-------|----|------------------------|-------|--------|
 | oscillator starts from rest | 1 | 1 | 1 at every corner | osc | rect extracted |
-| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.1 mV | 298.5 to 299.2 mV | osc | rect extracted |
+| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.1 mV | 298.6 to 299.1 mV | osc | rect extracted |
 | output off, on after Q 13, off after Q 40 (tt) | 1 | 1 | tt only | channel | rect extracted |
-| cycles from the Q 13 step to on | 0 to 40 | 8.7 | 7.8 to 10.0 | channel | rect extracted |
-| cycles from the Q 40 step to off | 0 to 40 | 20.7 | 20.2 to 22.0 | channel | rect extracted |
+| cycles from the Q 13 step to on | 0 to 40 | 8.7 | 7.6 to 10.1 | channel | rect extracted |
+| cycles from the Q 40 step to off | 0 to 40 | 20.8 | 20.1 to 22.0 | channel | rect extracted |
 | rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.05 to 0.20 % | 0.04 to 0.30 % | rect | rect extracted |
 | rectifier DC error, whole drawn rectifier extracted | -3 to 3 % | 0.05 to 0.20 % | 0.04 to 0.30 % | rect | rect extracted |
 | trip amplitude sigma, 30 samples | at most 2 mV | 1.78 mV | tt only | trip | rect extracted |
@@ -144,7 +151,7 @@ are the project's own. ss_cold is ss, 1.62 V, -40 C and ff_hot is ff,
 | trip ratio drift, stretch | -1 to 1 % | | -0.04 to 0.11 % | drift | rect extracted |
 | loop current, off, OUT 0.5 to 1.5 V | 0.36 to 0.44 mA | | 0.402 to 0.407 mA | out | schematic |
 | loop current, on, OUT 0.5 to 1.5 V | 1.8 to 2.2 mA | | 2.01 to 2.03 mA | out | schematic |
-| core supply current | at most 120 uA | 77.5 uA | tt only | idd | rect extracted |
+| core supply current | at most 120 uA | 77.7 uA | tt only | idd | rect extracted |
 | phase margin, inverting amplifier | at least 45 deg | 55.2 deg | 47.8 to 62.5 deg | stab | rect extracted |
 | phase margin, follower | at least 45 deg | 69.0 deg | 52.9 to 87.0 deg | stab | rect extracted |
 | phase margin, replica follower | at least 45 deg | 63.4 deg | 47.4 to 79.9 deg | stab | rect extracted |
@@ -169,14 +176,14 @@ The rows of `signoff/bunip_safe.toml`, all the project's own, are below.
 | output off through blanking and on after a step to Q 3, logic as kit cells | 1 | 1 | tt only | gates | rect extracted, logic as extracted kit cells |
 | no output pulse while IREF rises over 20 ms and over 1 ms | 1 | 1 | 1 at every corner | iref_ramp | rect extracted |
 | LEV absent from power-up: off through the reference wait, then on | 1 | 1 | 1 at every corner | lev_absent | rect extracted |
-| time from power-up to on, LEV absent | at most 40 ms | 24.6 ms | 19.8 to 30.1 ms | lev_absent | rect extracted |
+| time from power-up to on, LEV absent | at most 40 ms | 24.6 ms | 19.9 to 30.0 ms | lev_absent | rect extracted |
 | output on from rest at Q 3 | 1 | 1 | 1 at every corner | damped_rest | rect extracted |
 | LC shorted to ground from power-up, output on | 1 | 1 | 1 at every corner | coil_short | rect extracted |
 | LC shorted to ground while running, output on | 1 | 1 | 1 at every corner | coil_short | rect extracted |
 | LC shorted to VDD while running, output on | 1 | 1 | 1 at every corner | coil_short | rect extracted |
-| cycles to off after 1.5 ms of a Q 1 target | 0 to 40 | 25.7 | 25.4 to 26.9 | recovery | rect extracted |
+| cycles to off after 1.5 ms of a Q 1 target | 0 to 40 | 25.7 | 25.2 to 26.5 | recovery | rect extracted |
 | LEV lost while running: on with no target, off when it returns, on with a target | 1 | 1 | 1 at every corner | lev_loss | rect extracted |
-| time from LEV's loss to on, no target | at most 500 us | 135.5 us | 114.1 to 171.2 us | lev_loss | rect extracted |
+| time from LEV's loss to on, no target | at most 500 us | 150.9 us | 133.4 to 150.9 us | lev_loss | rect extracted |
 | output on after a step from Q 40 to Q 3 | 1 | 1 | 1 at every corner | damped_step | rect extracted |
 | coil open from power-up, output on | 1 | 1 | 1 at every corner | coil_open | rect extracted |
 | logic clock stopped low or high: on within 0.4 ms, and held on with a target | 1 | 1 | 1 at every corner | control | rect extracted |
@@ -215,16 +222,16 @@ Other figures printed by the same run are given below.
 | figure | tt | ss_cold | ff_hot | bench |
 |--------|----|---------|--------|-------|
 | LC with the coil open | 64.1 mV | 36.7 mV | 99.0 mV | coil_open |
-| VDD current with LC shorted to ground | 102.4 uA | 94.9 uA | 107.5 uA | coil_short |
-| on after LC is shorted to ground while running | 139.7 us | 175.7 us | 135.8 us | coil_short |
-| on after LC is shorted to VDD while running | 159.8 us | 206.7 us | 110.2 us | coil_short |
-| output on after power-up at Q 3 (blanking timeout) | 8.87 ms | 11.50 ms | 7.40 ms | damped_rest |
-| cycles from the Q 3 step to on | 5.5 | 6.4 | 5.0 | damped_step |
+| VDD current with LC shorted to ground | 103.8 uA | 96.2 uA | 109.2 uA | coil_short |
+| on after LC is shorted to ground while running | 129.2 us | 194.0 us | 104.0 us | coil_short |
+| on after LC is shorted to VDD while running | 153.0 us | 194.0 us | 101.3 us | coil_short |
+| output on after power-up at Q 3 (blanking timeout) | 8.82 ms | 11.19 ms | 7.38 ms | damped_rest |
+| cycles from the Q 3 step to on | 5.6 | 6.3 | 4.2 | damped_step |
 | tank amplitude held under the Q 1 target | 6.0 mV | 6.6 mV | 3.7 mV | recovery |
-| REFOK high while IREF rises over 20 ms, at IREF | 6.79 uA | 7.34 uA | 6.52 uA | iref_ramp |
-| on after the logic clock stops low, in the channel | 170.2 us | 224.4 us | 137.4 us | control |
-| highest FAULT level after 1 ms, Q 40 and Q 13 | 87 nV | 36 nV | 30 nV | channel |
-| end of blanking, logic as kit cells | 3.31 ms | | | gates |
+| REFOK high while IREF rises over 20 ms, at IREF | 6.91 uA | 6.48 uA | 7.52 uA | iref_ramp |
+| on after the logic clock stops low, in the channel | 172.9 us | 216.4 us | 137.4 us | control |
+| highest FAULT level after 1 ms, Q 40 and Q 13 | 34 nV | 34 nV | 27 nV | channel |
+| end of blanking, logic as kit cells | 3.55 ms | | | gates |
 | rectifier DC error at 100 mV with the drawn ON1 to SUM coupling (0 aF) removed, and with 5 fF added | 0.200 %, +0.000 and +0.426 % | | | coupling |
 
 The planted faults and the rows that caught them in that run are listed
@@ -261,9 +268,11 @@ The core supply current includes the 10 uA of IREF, which the bench feeds from
 VDD, and the output buffer cell and pin loads of the d_cosim stand-in. It
 rose from 70.6 uA in the run of c82bcb3 with the reference monitor (2.93 uA
 in its own bench at tt), the clock monitor (1.05 uA), the reset filter and
-the larger coil guard (3.61 uA). The controller's own cells drew 0.041 uA
-in the gates bench of the same run (ctrl_idd_ua, tt), not counting the
-clock pins, which the clock bridge drives.
+the larger coil guard (3.61 uA), and from 75.1 uA in the run of 0cfc62e to
+77.7 uA with the reference monitor's IREF comparator (5.60 uA in its own
+bench at tt). The controller's own cells drew 0.064 uA in the gates bench
+of the same run (ctrl_idd_ua, tt), not counting the clock pins, which the
+clock bridge drives.
 
 The crossings (ss at -40 C and ff and ss at 105 C, all at 1.62 V, with the
 passives against the transistors) are recorded in `doc/crossings.rst` from the
