@@ -52,7 +52,8 @@ on the presence flag alone. VB is above 0.54 V once IREF passes 0.5 uA, so
 the override is gone long before the presence flag can rise at power-up
 (both from DC runs of the same scratch deck over the twelve combinations).
 
-The third design, with that override, is the monitor now. Its trip is a ratio of IREF times
+The third design, with that override, is the monitor now. The junctions
+of the two isolated p-wells to their deep n-well are not in the schematic. Its trip is a ratio of IREF times
 res_high_po to LEV - VB, so the IREF threshold scales with LEV, and a LEV
 far above 300 mV raises it. The refmon bench at the eight corners of
 signoff/bunip_refmon.toml read IREF valid at 5.79 to 8.74 uA and invalid at
