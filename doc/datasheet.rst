@@ -471,8 +471,9 @@ monitor's from ``signoff/bunip_safe.toml`` and the reference monitor's from
 least margin from VB was 61.9 mV at IREF 10 uA and 42.6 mV at 5 uA (row
 guard_margin_mismatch, at least 20 mV).
 
-The reference monitor's bench runs at five more corners, where resistors
-and transistors move apart, with the figures below (LEV 300 mV above VB for
+The reference monitor's bench runs in the same run at five more corners,
+where resistors and transistors move apart, with the figures below, from the
+schematic (LEV 300 mV above VB for
 the IREF thresholds, IREF 10 uA for the LEV thresholds). The LEV threshold
 at ff_hot_lv_rchigh is over its 250 mV row and is listed in section 11.
 

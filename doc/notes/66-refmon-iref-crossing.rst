@@ -4,7 +4,8 @@ Reference monitor IREF threshold at the crossing corners
 The first monitor read IREF valid where IREF/20, through a 1.64 Mohm
 res_high_po strip, reached the Vgs of an NMOS loaded by 4 Mohm. That holds
 while the resistors follow the transistors, as at ss_cold and ff_hot, but
-the two corners move independently. The refmon bench of that monitor at
+the two corners move independently. The refmon bench of that monitor
+(``signoff sim signoff/crossings/bunip_safe.toml refmon``, schematic) at
 ss, 1.62 V, -40 C with low resistors (ss_cold_rclow) read IREF valid only at
 10.19 uA, so on its LEV sweep at 10 uA REFOK never rose, and at ff, 1.62 V,
 105 C with high resistors (ff_hot_lv_rchigh) it read valid at 4.65 uA and
