@@ -52,7 +52,7 @@ FAMP_OUT_L         = 2.0
 FAMP_OUT_SINK_W    = 7.5
 FAMP_OUT_SINK_L    = 20.0
 FAMP_ZERO_L        = 120.0   # res_high_po, one strip
-FAMP_MILLER_SIDE   = 45.0    # cap_mim_m3_1, square
+FAMP_MILLER_SIDE   = 50.0    # cap_mim_m3_1, square
 
 # inverting amplifier
 IAMP_TAIL_W        = 10.0
@@ -71,7 +71,7 @@ IAMP_OUT_SOURCE_W  = 10.0    # four fingers, two rows
 IAMP_OUT_SOURCE_L  = 4.0
 IAMP_ZERO_L        = 25.0    # res_high_po, four strips in series
 IAMP_ZERO_STRIPS   = 4
-IAMP_MILLER_SIDE   = 32.0    # cap_mim_m3_1, square
+IAMP_MILLER_SIDE   = 38.0    # cap_mim_m3_1, square
 
 # sign comparator
 CMP_TAIL_W         = 10.0

@@ -18,13 +18,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+# Operating points of the rectifier loops: LC - VB over +-0.4 V with LC at
+# VB, where the sign comparator changes over, and each tap forced (det_hi 0
+# the trip tap, 1 the release tap). The bench circuit takes both as
+# parameters.
+LC_VB = (-0.4, -0.2, -0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.1, 0.2, 0.4)
+RECT_POINTS = tuple({"lc_vb": lc, "det_hi": det} for det in (0, 1) for lc in LC_VB)
+
 # loop: (subcircuit, instance, terminal index, whether that terminal drives
-# the net, bench circuit)
+# the net, bench circuit, operating points or None for the bench's own)
 LOOPS = {
-    "inverter": ("bunip_rect", "xia", 4, True, "benches/stab_rect.spice"),
-    "follower": ("bunip_rect", "xfa", 4, True, "benches/stab_rect.spice"),
-    "replica":  ("bunip_rect", "xfr", 4, True, "benches/stab_rect.spice"),
-    "vb":       ("bunip_bias", "xinvb", 1, False, "benches/stab_vb.spice"),
+    "inverter": ("bunip_rect", "xia", 4, True, "benches/stab_rect.spice", RECT_POINTS),
+    "follower": ("bunip_rect", "xfa", 4, True, "benches/stab_rect.spice", RECT_POINTS),
+    "replica":  ("bunip_rect", "xfr", 4, True, "benches/stab_rect.spice", RECT_POINTS),
+    "vb":       ("bunip_bias", "xinvb", 1, False, "benches/stab_vb.spice", None),
 }
 
 # Parents that the loops cut through, and their schematics. A parent that
@@ -280,9 +287,14 @@ def read_sweep(path):
 # Runs
 # ----------------------------------------------------------------------------
 
-def deck(header, netlist, circuit, path_of):
-    """An ngspice deck with both injections; the data lands in voltage.txt and current.txt."""
-    return "\n".join([
+def deck(header, netlist, circuit, path_of, points=None):
+    """An ngspice deck with both injections at each operating point.
+
+    points is a list of parameter settings ({name: value}) of the bench
+    circuit, or None for one run as the circuit stands. The data of point k
+    lands in voltage_k.txt and current_k.txt.
+    """
+    lines = [
         "* loop gain by double injection",
         f'.include "{header}"',
         f'.include "{netlist}"',
@@ -292,20 +304,36 @@ def deck(header, netlist, circuit, path_of):
         "set num_threads=1",
         "set wr_singlescale",
         "option noinit",
-        SWEEP,
-        f"wrdata voltage.txt {path_of['driver']} {path_of['load']}",
-        "alterparam tian_v=0",
-        "alterparam tian_i=1",
-        "reset",
-        SWEEP,
-        f"wrdata current.txt {path_of['current']}",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ]
+    for index, point in enumerate(points or [{}]):
+        settings = [f"alterparam {name}={value:g}" for name, value in point.items()]
+        lines += settings + [
+            "alterparam tian_v=1",
+            "alterparam tian_i=0",
+            "reset",
+            SWEEP,
+            f"wrdata voltage_{index}.txt {path_of['driver']} {path_of['load']}",
+            "alterparam tian_v=0",
+            "alterparam tian_i=1",
+            "reset",
+            SWEEP,
+            f"wrdata current_{index}.txt {path_of['current']}",
+        ]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def measure(subckt, instance, terminal, drives, circuit, header, netlist_text, work, parent_text=None):
-    """(margin, crossover) of the loop through one instance terminal.
+def least(results):
+    """The result of least margin among (point, margin, crossover) results."""
+    if not results:
+        raise StabError("no operating point gave a result")
+    return min(results, key=lambda result: result[1])
+
+
+def measure(subckt, instance, terminal, drives, circuit, header, netlist_text, work, parent_text=None,
+            points=None):
+    """(point, margin, crossover) of the loop through one instance terminal at each operating point.
+
+    points is as in deck; without them the one result's point is {}.
 
     Where the netlist holds subckt flattened, parent_text, its schematic,
     names the net on the terminal, and the cut goes between the instance's
@@ -333,17 +361,24 @@ def measure(subckt, instance, terminal, drives, circuit, header, netlist_text, w
         "load": f"v({load_node})",
         "current": f"i(v.{instance_path}.vtian)",
     }
-    (work / "run.sp").write_text(deck(header, work / "cells.spice", circuit, names))
+    (work / "run.sp").write_text(deck(header, work / "cells.spice", circuit, names, points))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     (work / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*Timestep too small|.*simulation\(s\) aborted)", done.stdout):
         raise StabError(f"ngspice failed; see {work / 'run.log'}")
-    frequencies, (v_driver, v_load) = read_sweep(work / "voltage.txt")
-    current_frequencies, (i_driver,) = read_sweep(work / "current.txt")
-    if current_frequencies != frequencies:
-        raise StabError("the two sweeps have different frequencies")
-    gains = [return_ratio(a, b, c) for a, b, c in zip(v_driver, v_load, i_driver)]
-    return phase_margin(frequencies, gains)
+    results = []
+    for index, point in enumerate(points or [{}]):
+        frequencies, (v_driver, v_load) = read_sweep(work / f"voltage_{index}.txt")
+        current_frequencies, (i_driver,) = read_sweep(work / f"current_{index}.txt")
+        if current_frequencies != frequencies:
+            raise StabError("the two sweeps have different frequencies")
+        gains = [return_ratio(a, b, c) for a, b, c in zip(v_driver, v_load, i_driver)]
+        try:
+            margin, crossover = phase_margin(frequencies, gains)
+        except StabError as error:
+            raise StabError(f"at {point or 'the bench point'}: {error}") from None
+        results.append((point, margin, crossover))
+    return results
 
 
 def find_instance(circuit, subckt):
@@ -396,15 +431,23 @@ def main():
     failed = False
     for name in LOOPS:
         try:
-            subckt, instance, terminal, drives, circuit = LOOPS[name]
-            margin, crossover = measure(subckt, instance, terminal, drives, root / circuit, header, netlist,
-                                        folder / name, parents.get(subckt))
-        except StabError as error:
+            subckt, instance, terminal, drives, circuit, points = LOOPS[name]
+            results = measure(subckt, instance, terminal, drives, root / circuit, header, netlist,
+                              folder / name, parents.get(subckt), points)
+            point, margin, crossover = least(results)
+        except (OSError, StabError) as error:
             print(f"stab.py: {name}: {error}", file=sys.stderr)
             failed = True
             continue
+        for each, each_margin, each_crossover in results:
+            if each:
+                print(f"stab.py: {name} at lc_vb {each['lc_vb']:g} V, det_hi {each['det_hi']:g}: "
+                      f"{each_margin:.4g} deg at {each_crossover / 1e3:.4g} kHz", file=sys.stderr)
         print(f"{name}_crossover_khz = {crossover / 1e3:.4g}")
         print(f"{name}_pm_deg = {margin:.4g}")
+        if "lc_vb" in point:
+            print(f"{name}_worst_lc_vb_mv = {point['lc_vb'] * 1e3:.4g}")
+            print(f"{name}_worst_det = {point['det_hi']:g}")
     if failed:
         sys.exit(1)
 

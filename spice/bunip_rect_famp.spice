@@ -36,5 +36,5 @@ xos     out    nb     vss    vss    sky130_fd_pr__nfet_01v8     w=7.5   l=20   a
 * compensation
 * xrz is about 2.5 times 1/gm of xo, which puts a left half-plane zero near the loop crossover.
 xrz     out    z      vss           sky130_fd_pr__res_high_po   w=0.35  l=120 $ 120 kohm
-xcc     xb     z                    sky130_fd_pr__cap_mim_m3_1  w=45    l=45 $ 4 pF
+xcc     xb     z                    sky130_fd_pr__cap_mim_m3_1  w=50    l=50 $ 5 pF, for the replica, which also drives the comparator input
 .ends bunip_rect_famp

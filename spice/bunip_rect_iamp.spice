@@ -34,5 +34,5 @@ xos     out    po     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=40    l=4    a
 * compensation
 * xrz is about four times 1/gm of xo, which moves the nulling zero into the left half-plane.
 xrz     out    z      vss           sky130_fd_pr__res_high_po   w=0.35  l=100 $ 100 kohm
-xcc     yb     z                    sky130_fd_pr__cap_mim_m3_1  w=32    l=32 $ 2 pF
+xcc     yb     z                    sky130_fd_pr__cap_mim_m3_1  w=38    l=38 $ 2.9 pF, room for the drawn fold nodes at ff_hot
 .ends bunip_rect_iamp

@@ -40,9 +40,11 @@ class KnownLoop(unittest.TestCase):
         # Tian's injections on a loop of known return ratio, through ngspice
         expected, crossover = known_margin()
         with tempfile.TemporaryDirectory() as folder:
-            margin, found = stab.measure("known_amp", "rf", 0, False, CASES / "stab_loop_bench.spice",
-                                         CASES / "empty_header.spice",
-                                         (CASES / "stab_loop_cells.spice").read_text(), Path(folder) / "run")
+            [(point, margin, found)] = stab.measure("known_amp", "rf", 0, False, CASES / "stab_loop_bench.spice",
+                                                    CASES / "empty_header.spice",
+                                                    (CASES / "stab_loop_cells.spice").read_text(),
+                                                    Path(folder) / "run")
+        self.assertEqual(point, {})
         self.assertAlmostEqual(margin, expected, delta=0.5)
         self.assertAlmostEqual(found / crossover, 1, delta=0.02)
 
@@ -50,19 +52,19 @@ class KnownLoop(unittest.TestCase):
         # the same loop cut where ro drives the output node
         expected, _ = known_margin()
         with tempfile.TemporaryDirectory() as folder:
-            margin, _ = stab.measure("known_amp", "ro", 1, True, CASES / "stab_loop_bench.spice",
-                                     CASES / "empty_header.spice",
-                                     (CASES / "stab_loop_cells.spice").read_text(), Path(folder) / "run")
+            [(_, margin, _)] = stab.measure("known_amp", "ro", 1, True, CASES / "stab_loop_bench.spice",
+                                            CASES / "empty_header.spice",
+                                            (CASES / "stab_loop_cells.spice").read_text(), Path(folder) / "run")
         self.assertAlmostEqual(margin, expected, delta=0.5)
 
     def test_flat_parent_cut(self):
         # the same loop cut at the output of the amplifier's former instance
         expected, _ = known_margin()
         with tempfile.TemporaryDirectory() as folder:
-            margin, _ = stab.measure("known_top", "xa", 1, True, CASES / "stab_flat_bench.spice",
-                                     CASES / "empty_header.spice",
-                                     (CASES / "stab_flat_cells.spice").read_text(), Path(folder) / "run",
-                                     (CASES / "stab_flat_schematic.spice").read_text())
+            [(_, margin, _)] = stab.measure("known_top", "xa", 1, True, CASES / "stab_flat_bench.spice",
+                                            CASES / "empty_header.spice",
+                                            (CASES / "stab_flat_cells.spice").read_text(), Path(folder) / "run",
+                                            (CASES / "stab_flat_schematic.spice").read_text())
         self.assertAlmostEqual(margin, expected, delta=0.5)
 
     def test_cut_the_wrong_way_fails(self):
@@ -71,6 +73,33 @@ class KnownLoop(unittest.TestCase):
                 stab.measure("known_amp", "ro", 1, False, CASES / "stab_loop_bench.spice",
                              CASES / "empty_header.spice",
                              (CASES / "stab_loop_cells.spice").read_text(), Path(folder) / "run")
+
+    def sweep(self, points):
+        with tempfile.TemporaryDirectory() as folder:
+            return stab.measure("known_amp_k", "rf", 0, False, CASES / "stab_sweep_bench.spice",
+                                CASES / "empty_header.spice", (CASES / "stab_sweep_cells.spice").read_text(),
+                                Path(folder) / "run", points=points)
+
+    def test_operating_points(self):
+        # one deck runs each point with its own parameters, in the order given
+        once, _ = known_margin()
+        twice, _ = known_margin(dc=800)
+        results = self.sweep([{"gain": 1}, {"gain": 2}])
+        self.assertEqual([point for point, _, _ in results], [{"gain": 1}, {"gain": 2}])
+        self.assertAlmostEqual(results[0][1], once, delta=0.5)
+        self.assertAlmostEqual(results[1][1], twice, delta=0.5)
+        self.assertGreater(results[0][1] - results[1][1], 5)
+
+    def test_least_point_in_either_order(self):
+        for points in ([{"gain": 1}, {"gain": 2}], [{"gain": 2}, {"gain": 1}]):
+            point, margin, _ = stab.least(self.sweep(points))
+            self.assertEqual(point, {"gain": 2})
+            self.assertAlmostEqual(margin, known_margin(dc=800)[0], delta=0.5)
+
+    def test_point_that_never_closes_fails(self):
+        # gain 0.001 leaves |T| at 0.4, so that point has no margin to read
+        with self.assertRaises(stab.StabError):
+            self.sweep([{"gain": 1}, {"gain": 0.001}])
 
     def test_margin_of_sampled_gain(self):
         frequencies = [10 * 1.05 ** k for k in range(400)]
@@ -99,6 +128,28 @@ class KnownLoop(unittest.TestCase):
         frequencies = [10 * 1.05 ** k for k in range(20)]
         with self.assertRaises(stab.StabError):
             stab.phase_margin(frequencies, [known_gain(f) for f in frequencies])
+
+
+class Least(unittest.TestCase):
+
+    def test_least_margin_in_both_orders(self):
+        low, high = ({"lc_vb": 0.0}, 44.9, 233e3), ({"lc_vb": 0.4}, 47.5, 240e3)
+        self.assertIs(stab.least([low, high]), low)
+        self.assertIs(stab.least([high, low]), low)
+
+    def test_no_result_fails(self):
+        with self.assertRaises(stab.StabError):
+            stab.least([])
+
+    def test_deck_sets_each_point(self):
+        names = {"driver": "v(a)", "load": "v(b)", "current": "i(v.x.vtian)"}
+        text = stab.deck("h.spice", "n.spice", "c.spice", names, [{"lc_vb": -0.4, "det_hi": 1}, {"lc_vb": 0.02, "det_hi": 0}])
+        first, second = text.index("alterparam lc_vb=-0.4"), text.index("alterparam lc_vb=0.02")
+        self.assertLess(first, text.index("wrdata voltage_0.txt"))
+        self.assertLess(text.index("wrdata current_0.txt"), second)
+        self.assertLess(second, text.index("wrdata voltage_1.txt"))
+        self.assertIn("alterparam det_hi=0", text[second:])
+        self.assertEqual(text.count("reset"), 4)
 
 
 class Probe(unittest.TestCase):
