@@ -120,7 +120,7 @@ capacitors, 1.98 V, 105 C).
 The table below gives every row of the specification and of the project's
 own sign-off configuration, with its limit and the least, typical and
 greatest value over the corners, sweeps and samples of one sign-off run, the
-``.ci/run`` (``make check``) in a clean clone of commit c638f24 on 25 and 26
+``.ci/run`` (``make check``) in a clean clone of commit 06b7d8a on 26
 December 2026. That run ended SIGNOFF PASS on ``signoff/bunip.toml``,
 ``signoff/bunip_safe.toml`` and ``signoff/bunip_rect.toml``, and SIGNOFF OPEN
 on ``signoff/bunip_refmon.toml``, whose LEV threshold at one crossing corner
@@ -136,6 +136,18 @@ mismatch samples at tt. The ratio rows are read on an 8 mV/ms ramp of the
 tank amplitude, which reads the trip ratio about 0.4% low and the release
 ratio about 0.35% high against their static values (an estimate from the
 filter's group delay of about 105 us, not a run).
+
+The stability rows are phase margins read by double injection where each
+loop is cut. The three rectifier rows are each the least of 22 operating
+points a corner, with the tank at rest: LC - VB at eleven points from -0.4 to
++0.4 V, LC at VB among them, each with the trip tap and with the release tap
+forced. In this run the inverting amplifier and the replica follower had
+their least with LC at VB, and the main follower with LC 20 mV below VB, at
+all three corners. The same bench at the four 1.62 V crossings of section 8, run on
+the same commit with the rectifier extracted (``signoff sim
+signoff/crossings/bunip.toml stab``), read at least 56.7 deg for the
+inverting amplifier, 59.6 deg for the main follower, 52.6 deg for the
+replica follower and 84.4 deg for the VB buffer.
 
 .. include:: characteristics.rst
 
@@ -356,7 +368,7 @@ are listed below.
      - no target
      - 0.404; 6.91
      - 0.403; 6.48
-     - 0.406; 7.52
+     - 0.406; 7.49
    * - the same over 1 ms (iref_ramp)
      - off, no pulse (largest loop current, mA)
      - no target
@@ -372,9 +384,9 @@ are listed below.
    * - LEV lost while running, no target (lev_loss)
      - on (us after the loss), off again when LEV returns
      - target present
-     - 150.9
-     - 133.4
-     - 147.1
+     - 162.1
+     - 197.3
+     - 115.8
    * - LEV lost while running, target present (lev_loss)
      - stays on
      - target present
@@ -392,19 +404,19 @@ are listed below.
      - target present
      - 103.8
      - 96.2
-     - 109.2
+     - 109.1
    * - LC shorted to ground while running (coil_short)
      - on (us after the short)
      - target present
-     - 129.2
-     - 194.0
-     - 104.0
+     - 136.7
+     - 192.6
+     - 131.0
    * - LC shorted to VDD while running (coil_short)
      - on (us after the short)
      - target present
-     - 153.0
-     - 194.0
-     - 101.3
+     - 138.9
+     - 190.7
+     - 109.6
    * - logic clock stopped low, no target (control)
      - on (us after the last edge)
      - target present
@@ -444,22 +456,22 @@ are listed below.
    * - tank at Q 3 from power-up (damped_rest)
      - on at the blanking timeout (ms after power-up)
      - target present
-     - 8.82
-     - 11.19
-     - 7.38
+     - 8.70
+     - 11.37
+     - 7.16
    * - step from Q 40 to Q 3 after blanking (damped_step)
      - on (tank cycles after the step)
      - target present
-     - 5.6
-     - 6.3
-     - 4.2
+     - 5.8
+     - 6.5
+     - 4.8
    * - Q 1 target for 1.5 ms, then Q 40 (recovery)
      - on; tank amplitude held (mV); off (tank cycles after the target
        leaves)
      - target present, then no target
      - 6.0; 25.7
-     - 6.6; 26.5
-     - 3.7; 25.2
+     - 6.6; 26.9
+     - 3.7; 25.1
 
 All figures come from the benches of ``signoff/bunip_safe.toml`` in the
 sign-off run of section 4, with the rectifier extracted and every other
@@ -567,11 +579,11 @@ leaves and their areas (bounding boxes of the GDS cells) are listed below.
    * - bunip_rect_famp
      - follower amplifier, main and replica
      - 2
-     - 18,782 um2
+     - 19,132 um2
    * - bunip_rect_iamp
      - inverting amplifier
      - 1
-     - 14,814 um2
+     - 15,189 um2
    * - bunip_rect_cmp
      - sign comparator, dummies beside its input pair
      - 1
@@ -582,8 +594,8 @@ leaves and their areas (bounding boxes of the GDS cells) are listed below.
      - 1
      - 21,704 um2
 
-The six instances take 86,441 um2, and the drawn rectifier measures 290.9 by
-351.2 um (102,157 um2). ON1 and ON2, the sign comparator's switch drives, run
+The six instances take 87,516 um2, and the drawn rectifier measures 291.8 by
+351.2 um (102,452 um2). ON1 and ON2, the sign comparator's switch drives, run
 to the core as a pair between VSS lines, away from the summing node SUM, INV,
 TAP and the followers' nodes. The drawn rectifier is shown below.
 

@@ -377,7 +377,7 @@ from the plan with its reason. None has had a review of its own yet.
 The signed-off channel was reviewed by running the README's commands from a
 fresh clone, measuring the layout and running copies of the decks on the
 cases below. The findings that this landing covers are listed with the runs
-that now cover them. E3 to E8 and E12 to E16 are not covered yet.
+that now cover them. E3 to E8, E12, E13, E15 and E16 are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -445,9 +445,15 @@ that now cover them. E3 to E8 and E12 to E16 are not covered yet.
        fourfold, with an offset servo, so a heavily damped tank keeps
        oscillating at a few millivolts and restarts from there.
      - recovery_latency (at most 40 cycles) at every corner
+   * - E14
+     - LC held at VB + 0.2 V only; at VB, ff_hot, the inverter read
+       44.3 deg, the replica 45.1.
+     - moderate
+     - Miller capacitors 5 pF (followers), 2.9 pF (inverter); note 67.
+     - stability rows, LC - VB +-0.4 V, both taps
 
-The covering rows all passed in the ``.ci/run`` of commit c82bcb3 (clean
-clone, 24 December 2026, rectifier extracted). Over tt, ss_cold and ff_hot
+The covering rows of E1, E2 and E9 to E11 all passed in the ``.ci/run`` of
+commit c82bcb3 (clean clone, 24 December 2026, rectifier extracted). Over tt, ss_cold and ff_hot
 the recovery took 25.2 to 26.5 cycles (41.5, 37.5 and 48.7 before the
 restart aid, recovery bench runs while building it), the coil benches turned
 the output on with FAULT high at every corner, the shorted coil drew 91 to

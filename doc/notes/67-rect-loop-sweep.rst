@@ -91,5 +91,14 @@ commands as above, rectifier extracted). The rect bench of
 ``signoff/bunip_rect.toml`` then read the DC error at most 0.361% (ff_hot,
 100 mV), against 0.30% before, and the trip bench at tt (schematic blocks,
 rectifier extracted) a trip ratio of 0.66869 and a release ratio of 0.79908,
-as before to the fourth digit. The figures of every corner are those of the
-sign-off run that README section 3 names.
+as before to the fourth digit. In the clean-clone ``.ci/run`` of commit 06b7d8a
+(26 December 2026, rectifier extracted) the rows read, at tt, ss_cold and
+ff_hot, 65.2, 70.4 and 57.5 deg (inverting amplifier), 75.9, 94.2 and
+59.7 deg (main follower) and 68.6, 86.0 and 52.7 deg (replica follower), the
+rectifier DC error 0.07 to 0.36%, and the trip sigma 1.35 mV (1.78 mV in
+the run of c638f24: the redrawn layout extracts its devices in another
+order, so the same seeds draw another mismatch), and every row was met. At the four crossings of
+``signoff/crossings/bunip.toml``, with the whole sweep and the rectifier
+extracted on the same commit, the least margins were 56.7 deg (inverting
+amplifier, ss_cold_rclow), 59.6 deg (main follower) and 52.6 deg (replica
+follower), both at ff_hot_lv_rclow.

@@ -82,13 +82,13 @@ their areas (bounding boxes in the GDS the script writes) are listed below.
 | leaf | content | instances | area |
 |------|---------|-----------|------|
 | bunip_rect_core | six followers in one common-centroid row with dummies, drain switches, eight sink units in one array, one guard ring | 1 | 8,923 um2 |
-| bunip_rect_famp | follower amplifier, main and replica, PMOS-lvt pair A B B A A B B A | 2 | 18,782 um2 |
-| bunip_rect_iamp | inverting amplifier, NMOS pair A B B A | 1 | 14,814 um2 |
+| bunip_rect_famp | follower amplifier, main and replica, PMOS-lvt pair A B B A A B B A | 2 | 19,132 um2 |
+| bunip_rect_iamp | inverting amplifier, NMOS pair A B B A | 1 | 15,189 um2 |
 | bunip_rect_cmp  | sign comparator with a dummy beside each input device, break-before-make gates | 1 | 3,436 um2 |
 | bunip_rect_res  | R_in and R_f as sixteen interleaved res_high_po strips with a dummy strip at each end, two MIM capacitors, local bias under the strips | 1 | 21,704 um2 |
 
-The six instances take 86,441 um2, and the parent is 290.9 by 351.2 um
-(102,157 um2). From bottom to top it holds the resistors, the inverting
+The six instances take 87,516 um2, and the parent is 291.8 by 351.2 um
+(102,452 um2). From bottom to top it holds the resistors, the inverting
 amplifier, the main follower amplifier, the core with the sign comparator on
 its replica side, and the replica follower amplifier turned by 180 degrees.
 ON1 and ON2 run from the comparator to the core as a pair between VSS lines,
@@ -107,15 +107,14 @@ centroid with M1 and M2 and M3r with M1r. The pictures are
 ## 3. Results
 
 The tables below give the figures of one `.ci/run` (`make check`) in a clean
-clone of commit c638f24 beside the project, with an empty HOME, run from
-22:59 UTC on 25 December 2026 to 00:04 UTC on 26 December on 8 cores
-(65 minutes: the tests 8.4 minutes, `signoff/bunip_refmon.toml` 1.7,
-`signoff/bunip_rect.toml` 14.2, `signoff/bunip.toml` 56.4 and
-`signoff/bunip_safe.toml` 64.3, side by side; the gates bench alone took
-57.5 minutes of its 60, against 31 in the run of 0cfc62e). The gates deck's
-first 1.5 ms, run outside CI side by side with the reference monitor before
-and after its IREF comparator, took 959 and 943 s, so the longer time is
-this machine's and not the monitor's. `signoff run` ended SIGNOFF PASS on
+clone of commit 06b7d8a beside the project, with an empty HOME, run from
+02:35 to 03:42 UTC on 26 December 2026 on 8 cores (67 minutes: the tests
+6.7 minutes, `signoff/bunip_refmon.toml` 1.8, `signoff/bunip_rect.toml`
+12.4, `signoff/bunip.toml` 66.5 and `signoff/bunip_safe.toml` 66.5, side by
+side; the gates bench alone took 57.0 minutes of its 60, against 31 in the
+run of 0cfc62e). The gates deck's first 1.5 ms, run outside CI side by side
+with the reference monitor before and after its IREF comparator, took 959
+and 943 s, so the longer time is this machine's and not the monitor's. `signoff run` ended SIGNOFF PASS on
 `signoff/bunip.toml` (29 of 29 rows, all four planted faults caught), on
 `signoff/bunip_safe.toml` (24 of 24 rows, the planted clock monitor fault
 caught) and on `signoff/bunip_rect.toml` (DRC, LVS and extraction of the
@@ -137,26 +136,26 @@ are the project's own. ss_cold is ss, 1.62 V, -40 C and ff_hot is ff,
 | row | limit | tt | tt, ss_cold and ff_hot | bench | source |
 |-----|-------|----|------------------------|-------|--------|
 | oscillator starts from rest | 1 | 1 | 1 at every corner | osc | rect extracted |
-| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.1 mV | 298.6 to 299.1 mV | osc | rect extracted |
+| undamped tank amplitude, Q 40 | 270 to 330 mV | 299.0 mV | 298.5 to 299.0 mV | osc | rect extracted |
 | output off, on after Q 13, off after Q 40 (tt) | 1 | 1 | tt only | channel | rect extracted |
-| cycles from the Q 13 step to on | 0 to 40 | 8.7 | 7.6 to 10.1 | channel | rect extracted |
-| cycles from the Q 40 step to off | 0 to 40 | 20.8 | 20.1 to 22.0 | channel | rect extracted |
-| rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.05 to 0.20 % | 0.04 to 0.30 % | rect | rect extracted |
-| rectifier DC error, whole drawn rectifier extracted | -3 to 3 % | 0.05 to 0.20 % | 0.04 to 0.30 % | rect | rect extracted |
-| trip amplitude sigma, 30 samples | at most 2 mV | 1.78 mV | tt only | trip | rect extracted |
+| cycles from the Q 13 step to on | 0 to 40 | 8.5 | 7.6 to 9.5 | channel | rect extracted |
+| cycles from the Q 40 step to off | 0 to 40 | 21.0 | 20.1 to 22.1 | channel | rect extracted |
+| rectifier DC error, 100 to 400 mV peak | -3 to 3 % | 0.07 to 0.23 % | 0.07 to 0.36 % | rect | rect extracted |
+| rectifier DC error, whole drawn rectifier extracted | -3 to 3 % | 0.07 to 0.23 % | 0.07 to 0.36 % | rect | rect extracted |
+| trip amplitude sigma, 30 samples | at most 2 mV | 1.35 mV | tt only | trip | rect extracted |
 | trip ratio | 0.647 to 0.687 | 0.6687 | tt only | trip | rect extracted |
 | release ratio | 0.776 to 0.824 | 0.7991 | tt only | trip | rect extracted |
-| trip ratio drift (supply, temperature) | -3 to 3 % | | -0.04 to 0.11 % | drift | rect extracted |
-| release ratio drift | -3 to 3 % | | -0.07 to 0.08 % | drift | rect extracted |
-| trip ratio drift, stretch | -1 to 1 % | | -0.04 to 0.11 % | drift | rect extracted |
+| trip ratio drift (supply, temperature) | -3 to 3 % | | -0.11 to 0.11 % | drift | rect extracted |
+| release ratio drift | -3 to 3 % | | -0.14 to 0.08 % | drift | rect extracted |
+| trip ratio drift, stretch | -1 to 1 % | | -0.11 to 0.11 % | drift | rect extracted |
 | loop current, off, OUT 0.5 to 1.5 V | 0.36 to 0.44 mA | | 0.402 to 0.407 mA | out | schematic |
 | loop current, on, OUT 0.5 to 1.5 V | 1.8 to 2.2 mA | | 2.01 to 2.03 mA | out | schematic |
 | core supply current | at most 120 uA | 77.7 uA | tt only | idd | rect extracted |
-| phase margin, inverting amplifier | at least 45 deg | 55.2 deg | 47.8 to 62.5 deg | stab | rect extracted |
-| phase margin, follower | at least 45 deg | 69.0 deg | 52.9 to 87.0 deg | stab | rect extracted |
-| phase margin, replica follower | at least 45 deg | 63.4 deg | 47.4 to 79.9 deg | stab | rect extracted |
-| phase margin, VB buffer with tank | at least 45 deg | 93.3 deg | 84.3 to 101.4 deg | stab | rect extracted |
-| model trip amplitude against the transistors | -2 to 2 % | 0.36 % | 0.22 to 0.52 % | model | model against rect extracted |
+| phase margin, inverting amplifier | at least 45 deg | 65.2 deg | 57.5 to 70.4 deg | stab | rect extracted |
+| phase margin, follower | at least 45 deg | 75.9 deg | 59.7 to 94.2 deg | stab | rect extracted |
+| phase margin, replica follower | at least 45 deg | 68.6 deg | 52.7 to 86.0 deg | stab | rect extracted |
+| phase margin, VB buffer with tank | at least 45 deg | 94.1 deg | 84.5 to 102.6 deg | stab | rect extracted |
+| model trip amplitude against the transistors | -2 to 2 % | 0.34 % | 0.22 to 0.56 % | model | model against rect extracted |
 | failed checks of the logic bench | 0 | 0 | one run | logic | model and RTL (Icarus) |
 | unknown out_on values after reset | 0 | 0 | one run | logic | RTL (Icarus) |
 | routing and DRC violations of the logic | 0 | 0 | one run | flow | routed logic |
@@ -165,9 +164,16 @@ are the project's own. ss_cold is ss, 1.62 V, -40 C and ff_hot is ff,
 | setup slack, fast corner, 5% derate | at least 0 ns | 7999.4 ns | one run | flow | routed logic |
 | hold slack, fast corner, 5% derate | at least 0 ns | 0.205 ns | one run | flow | routed logic |
 | logic clock (project row) | 25 to 60 kHz | 39.4 kHz | 33.0 to 47.7 kHz | clk | schematic |
-| trip ratio at every corner (project row) | 0.647 to 0.687 | 0.6687 | 0.6685 to 0.6695 | trip | rect extracted |
-| release ratio at every corner (project row) | 0.776 to 0.824 | 0.7991 | 0.7982 to 0.7994 | trip | rect extracted |
-| 5 fF planted from ON1 to SUM against the drawn coupling (project row) | at least 0.1 % | 0.426 % | tt only | coupling | rect extracted |
+| trip ratio at every corner (project row) | 0.647 to 0.687 | 0.6687 | 0.6685 to 0.6689 | trip | rect extracted |
+| release ratio at every corner (project row) | 0.776 to 0.824 | 0.7991 | 0.7981 to 0.7991 | trip | rect extracted |
+| 5 fF planted from ON1 to SUM against the drawn coupling (project row) | at least 0.1 % | 0.424 % | tt only | coupling | rect extracted |
+
+The three rectifier phase margins are each the least of 22 operating points
+a corner, with the tank at rest: LC - VB at -0.4, -0.2, -0.1, -0.05, -0.02,
+0, 0.02, 0.05, 0.1, 0.2 and 0.4 V, each with the trip tap and with the
+release tap forced. In this run the inverting amplifier and the replica
+follower had their least with LC at VB, and the main follower with LC 20 mV
+below VB, at all three corners (`doc/notes/67-rect-loop-sweep.rst`).
 
 The rows of `signoff/bunip_safe.toml`, all the project's own, are below.
 
@@ -181,9 +187,9 @@ The rows of `signoff/bunip_safe.toml`, all the project's own, are below.
 | LC shorted to ground from power-up, output on | 1 | 1 | 1 at every corner | coil_short | rect extracted |
 | LC shorted to ground while running, output on | 1 | 1 | 1 at every corner | coil_short | rect extracted |
 | LC shorted to VDD while running, output on | 1 | 1 | 1 at every corner | coil_short | rect extracted |
-| cycles to off after 1.5 ms of a Q 1 target | 0 to 40 | 25.7 | 25.2 to 26.5 | recovery | rect extracted |
+| cycles to off after 1.5 ms of a Q 1 target | 0 to 40 | 25.7 | 25.1 to 26.9 | recovery | rect extracted |
 | LEV lost while running: on with no target, off when it returns, on with a target | 1 | 1 | 1 at every corner | lev_loss | rect extracted |
-| time from LEV's loss to on, no target | at most 500 us | 150.9 us | 133.4 to 150.9 us | lev_loss | rect extracted |
+| time from LEV's loss to on, no target | at most 500 us | 162.1 us | 115.8 to 197.3 us | lev_loss | rect extracted |
 | output on after a step from Q 40 to Q 3 | 1 | 1 | 1 at every corner | damped_step | rect extracted |
 | coil open from power-up, output on | 1 | 1 | 1 at every corner | coil_open | rect extracted |
 | logic clock stopped low or high: on within 0.4 ms, and held on with a target | 1 | 1 | 1 at every corner | control | rect extracted |
@@ -222,24 +228,24 @@ Other figures printed by the same run are given below.
 | figure | tt | ss_cold | ff_hot | bench |
 |--------|----|---------|--------|-------|
 | LC with the coil open | 64.1 mV | 36.7 mV | 99.0 mV | coil_open |
-| VDD current with LC shorted to ground | 103.8 uA | 96.2 uA | 109.2 uA | coil_short |
-| on after LC is shorted to ground while running | 129.2 us | 194.0 us | 104.0 us | coil_short |
-| on after LC is shorted to VDD while running | 153.0 us | 194.0 us | 101.3 us | coil_short |
-| output on after power-up at Q 3 (blanking timeout) | 8.82 ms | 11.19 ms | 7.38 ms | damped_rest |
-| cycles from the Q 3 step to on | 5.6 | 6.3 | 4.2 | damped_step |
+| VDD current with LC shorted to ground | 103.8 uA | 96.2 uA | 109.1 uA | coil_short |
+| on after LC is shorted to ground while running | 136.7 us | 192.6 us | 131.0 us | coil_short |
+| on after LC is shorted to VDD while running | 138.9 us | 190.7 us | 109.6 us | coil_short |
+| output on after power-up at Q 3 (blanking timeout) | 8.70 ms | 11.37 ms | 7.16 ms | damped_rest |
+| cycles from the Q 3 step to on | 5.8 | 6.5 | 4.8 | damped_step |
 | tank amplitude held under the Q 1 target | 6.0 mV | 6.6 mV | 3.7 mV | recovery |
-| REFOK high while IREF rises over 20 ms, at IREF | 6.91 uA | 6.48 uA | 7.52 uA | iref_ramp |
+| REFOK high while IREF rises over 20 ms, at IREF | 6.91 uA | 6.48 uA | 7.49 uA | iref_ramp |
 | on after the logic clock stops low, in the channel | 172.9 us | 216.4 us | 137.4 us | control |
-| highest FAULT level after 1 ms, Q 40 and Q 13 | 34 nV | 34 nV | 27 nV | channel |
-| end of blanking, logic as kit cells | 3.55 ms | | | gates |
-| rectifier DC error at 100 mV with the drawn ON1 to SUM coupling (0 aF) removed, and with 5 fF added | 0.200 %, +0.000 and +0.426 % | | | coupling |
+| highest FAULT level after 1 ms, Q 40 and Q 13 | 23 nV | 42 nV | 28 nV | channel |
+| end of blanking, logic as kit cells | 3.77 ms | | | gates |
+| rectifier DC error at 100 mV with the drawn ON1 to SUM coupling (0 aF) removed, and with 5 fF added | 0.231 %, +0.000 and +0.424 % | | | coupling |
 
 The planted faults and the rows that caught them in that run are listed
 below.
 
 | fault | slip | caught by |
 |-------|------|-----------|
-| vb_miller_to_vss | VB buffer's Miller capacitor returned to VSS | stability_vb, 37.8 deg at ff_hot |
+| vb_miller_to_vss | VB buffer's Miller capacitor returned to VSS | stability_vb, 40.4 deg at ff_hot |
 | trip_tap_length | trip tap's bottom resistor 100 um short, k_trip 0.428 to 0.395 | trip_ratio_typical, no trip inside the bench's sweep |
 | ctrl_sync_reset | output register of bunip_ctrl reset synchronously | logic_reset, 17,500 unknown points |
 | ctrl_blank_minimum | blanking ends at 128 cycles whatever the tank reads | logic_bench, 15 failed checks |
@@ -250,9 +256,13 @@ signoff's own table (`spec/table.md` of the run) calls every figure of
 `signoff/bunip.toml` and `signoff/bunip_safe.toml` "met on the schematic",
 because each bench also holds blocks that are not drawn. The run decks take
 bunip_rect from Magic's extraction. The trip sigma of 30 samples read
-1.78 mV in this run and 1.52 mV in the run of c82bcb3: the reference
-monitor, the clock monitor and the reset filter add devices to the netlist,
-so the same seeds draw a different mismatch. `make mismatch` has not been
+1.35 mV in this run, 1.78 mV in the run of c638f24 and 1.52 mV in the run of
+c82bcb3. Each change of the netlist moves the devices that the seeds draw
+for: the reference monitor, the clock monitor and the reset filter added
+devices before the run of c638f24, and the redrawn rectifier of 06b7d8a
+extracts its devices in another order (the extracted netlists of the two
+layouts compared line by line), so the same seeds draw a different
+mismatch. `make mismatch` has not been
 run again since the leaves were drawn (`doc/mismatch.rst`: 1.605 mV over 100
 samples at tt, 95% upper bound 1.820 mV, and 1.822 mV over 30 samples at
 ss_cold, on an earlier netlist).
@@ -270,7 +280,7 @@ rose from 70.6 uA in the run of c82bcb3 with the reference monitor (2.93 uA
 in its own bench at tt), the clock monitor (1.05 uA), the reset filter and
 the larger coil guard (3.61 uA), and from 75.1 uA in the run of 0cfc62e to
 77.7 uA with the reference monitor's IREF comparator (5.60 uA in its own
-bench at tt). The controller's own cells drew 0.064 uA in the gates bench
+bench at tt). The controller's own cells drew 0.042 uA in the gates bench
 of the same run (ctrl_idd_ua, tt), not counting the clock pins, which the
 clock bridge drives.
 
@@ -281,10 +291,13 @@ were run before the monitors were added and have not been run again; the
 clock monitor, reset filter and coil guard have no crossing record. The
 reference monitor's rows run in CI at the four crossings and at ff, 1.98 V,
 -40 C with low resistors, as corners of `signoff/bunip_refmon.toml`. The
-stab bench was also run at the four crossings with the rectifier extracted
-(`signoff sim signoff/crossings/bunip.toml stab --corner ss_cold_rclow,ff_hot_lv_rclow,ff_hot_lv_rchigh,ss_hot_lv_rchigh --samples 0`),
-and its lowest margin was 47.7 deg (replica follower, ff, 1.62 V, 105 C,
-passives low).
+stab bench was also run on commit 06b7d8a at the four crossings with the
+rectifier extracted (`signoff sim signoff/crossings/bunip.toml stab --corner C --samples 0 -j 1`
+for each crossing C), and its lowest margins were 52.6 deg for the replica
+follower and 59.6 deg for the main follower (both ff, 1.62 V, 105 C,
+passives low), 56.7 deg for the inverting amplifier (ss, 1.62 V, -40 C,
+passives low) and 84.4 deg for the VB buffer (ff, 1.62 V, 105 C, passives
+low).
 
 ## 4. Set-up
 
