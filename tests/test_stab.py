@@ -76,8 +76,8 @@ class KnownLoop(unittest.TestCase):
 
     def sweep(self, points):
         with tempfile.TemporaryDirectory() as folder:
-            return stab.measure("known_amp_k", "rf", 0, False, CASES / "stab_sweep_bench.spice",
-                                CASES / "empty_header.spice", (CASES / "stab_sweep_cells.spice").read_text(),
+            return stab.measure("known_amp", "rf", 0, False, CASES / "stab_loop_bench.spice",
+                                CASES / "empty_header.spice", (CASES / "stab_loop_cells.spice").read_text(),
                                 Path(folder) / "run", points=points)
 
     def test_operating_points(self):

@@ -1,11 +1,12 @@
 * ============================================================================
 * stab_loop_cells.spice     two-pole amplifier in resistive feedback
 * ============================================================================
-* Return ratio 400 / ((1 + s/w1)(1 + s/w2)), poles at 1 kHz and 200 kHz, with
-* 5 kohm of output resistance so that both injections matter.
+* Return ratio 400 * gain / ((1 + s/w1)(1 + s/w2)), poles at 1 kHz and
+* 200 kHz, with 5 kohm of output resistance so that both injections matter.
+* gain is the bench's parameter, 1 unless a sweep sets it.
 
 .subckt known_amp inn out
-e1 a 0 0 inn 1000
+e1 a 0 0 inn {1000*gain}
 r1 a b 1k
 c1 b 0 159.1549n
 e2 c 0 b 0 1
